@@ -3,7 +3,32 @@
 * ----------------------------------------------------------------------------
 
 .include ../netlist/readout_core.spice
+.include control.inc
 .include readout_pair.inc
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+* Decoupled supplies, then package and bond wire at the pins
+vavdd     AVDD_SRC 0 {vdd}
+ravdd     AVDD_SRC AVDD_DEC 0.5
+cavdd     AVDD_DEC 0 100n
+rpin_avdd AVDD_DEC AVDD 0.5
+vdvdd     DVDD_SRC 0 {dvdd}
+rdvdd     DVDD_SRC DVDD_DEC 0.5
+cdvdd     DVDD_DEC 0 100n
+rpin_dvdd DVDD_DEC DVDD 0.5
+
+* ----------------------------------------------------------------------------
+* Four pairs
+* ----------------------------------------------------------------------------
+
+* Low and high previous levels, each under a read of 0 V and 1.5 V and of 0.75 V
+xpair1 AVDD DVDD BUSN1 BUSP1 readout_pair previous=0.8 before=0.8  after=2.3
+xpair2 AVDD DVDD BUSN2 BUSP2 readout_pair previous=2.3 before=0.8  after=2.3
+xpair3 AVDD DVDD BUSN3 BUSP3 readout_pair previous=0.8 before=1.55 after=1.55
+xpair4 AVDD DVDD BUSN4 BUSP4 readout_pair previous=2.3 before=1.55 after=1.55
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 * Each pair has its own bus. The previous channel reads its set A, held at PREVIOUS, onto the
 * bus, and then the channel under test reads its set A, held at BEFORE and AFTER.
 
-.subckt readout_pair AVDD BUSN BUSP previous=0.8 before=0.8 after=0.8
+.subckt readout_pair AVDD DVDD BUSN BUSP previous=0.8 before=0.8 after=0.8
 
 * ----------------------------------------------------------------------------
 * Bus, references and bias
@@ -50,42 +50,27 @@ bdrive_p  BUSP 0 I = (v(BUSP) - v(LEVEL_P)) / 100 * v(DRIVE)
 * Controls
 * ----------------------------------------------------------------------------
 
-* Each slot is 25 cycles of 10 ns: release, 17 precharge, break, 6 on the bus. Edges are 2 ns
-* through 100 ohm, as from a level shifter.
-.param tp=30n td=330n rise=2n hi={vdd}
-vset      SET_S      0 PWL(0 {hi} 5n {hi} {5n+rise} 0)
-vpfrst    PFRST_S    0 PWL(0 {hi} {tp} {hi} {tp+rise} 0 {tp+260n} 0 {tp+260n+rise} {hi})
-vpsel     PSEL_S     0 PWL(0 0 {tp+10n} 0 {tp+10n+rise} {hi} {tp+180n} {hi} {tp+180n+rise} 0)
-vpbus     PBUS_S     0 PWL(0 0 {tp+190n} 0 {tp+190n+rise} {hi} {tp+250n} {hi} {tp+250n+rise} 0)
-vdfrst    DFRST_S    0 PWL(0 {hi} {td} {hi} {td+rise} 0 {td+260n} 0 {td+260n+rise} {hi})
-vdsel     DSEL_S     0 PWL(0 0 {td+10n} 0 {td+10n+rise} {hi} {td+180n} {hi} {td+180n+rise} 0)
-vdbus     DBUS_S     0 PWL(0 {hi} 5n {hi} {5n+rise} 0 {td+190n} 0 {td+190n+rise} {hi} {td+250n} {hi} {td+250n+rise} 0)
+* Each slot is 25 cycles of 10 ns: release, 17 precharge, break, 6 on the bus, as the sequencer
+* gives them. Every control passes a kit buffer at DVDD and a level shifter, as in the channel.
+.param tp=30n td=330n edge=1n hi={dvdd}
+vset      SET_S      0 PWL(0 {hi} 5n {hi} {5n+edge} 0)
+vpfrst_n  PFRST_N_S  0 PWL(0 0 {tp} 0 {tp+edge} {hi} {tp+260n} {hi} {tp+260n+edge} 0)
+vpsel     PSEL_S     0 PWL(0 0 {tp+10n} 0 {tp+10n+edge} {hi} {tp+180n} {hi} {tp+180n+edge} 0)
+vpbus     PBUS_S     0 PWL(0 0 {tp+190n} 0 {tp+190n+edge} {hi} {tp+250n} {hi} {tp+250n+edge} 0)
+vdfrst_n  DFRST_N_S  0 PWL(0 0 {td} 0 {td+edge} {hi} {td+260n} {hi} {td+260n+edge} 0)
+vdsel     DSEL_S     0 PWL(0 0 {td+10n} 0 {td+10n+edge} {hi} {td+180n} {hi} {td+180n+edge} 0)
+vdbus     DBUS_S     0 PWL(0 {hi} 5n {hi} {5n+edge} 0 {td+190n} 0 {td+190n+edge} {hi} {td+250n} {hi} {td+250n+edge} 0)
 
-bset_b    SETB_S     0 V = {hi} - v(SET_S)
-bpfrst_b  PFRSTB_S   0 V = {hi} - v(PFRST_S)
-bpsel_b   PSELB_S    0 V = {hi} - v(PSEL_S)
-bpbus_b   PBUSB_S    0 V = {hi} - v(PBUS_S)
-bdfrst_b  DFRSTB_S   0 V = {hi} - v(DFRST_S)
-bdsel_b   DSELB_S    0 V = {hi} - v(DSEL_S)
-bdbus_b   DBUSB_S    0 V = {hi} - v(DBUS_S)
-
-rset      SET_S      SET      100
-rset_b    SETB_S     SETB     100
-rpfrst    PFRST_S    PFRST    100
-rpfrst_b  PFRSTB_S   PFRSTB   100
-rpsel     PSEL_S     PSEL     100
-rpsel_b   PSELB_S    PSELB    100
-rpbus     PBUS_S     PBUS     100
-rpbus_b   PBUSB_S    PBUSB    100
-rdfrst    DFRST_S    DFRST    100
-rdfrst_b  DFRSTB_S   DFRSTB   100
-rdsel     DSEL_S     DSEL     100
-rdsel_b   DSELB_S    DSELB    100
-rdbus     DBUS_S     DBUS     100
-rdbus_b   DBUSB_S    DBUSB    100
+xset      DVDD AVDD SET_S     SET    SETB   control
+xpfrst    DVDD AVDD PFRST_N_S PFRSTB PFRST  control
+xpsel     DVDD AVDD PSEL_S    PSEL   PSELB  control
+xpbus     DVDD AVDD PBUS_S    PBUS   PBUSB  control
+xdfrst    DVDD AVDD DFRST_N_S DFRSTB DFRST  control
+xdsel     DVDD AVDD DSEL_S    DSEL   DSELB  control
+xdbus     DVDD AVDD DBUS_S    DBUS   DBUSB  control
 
 vlow      LOW  0 0
-vhigh     HIGH 0 {hi}
+vhigh     HIGH 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Previous channel and channel under test
@@ -100,16 +85,3 @@ xdevice AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
 + DFRST DFRSTB DSEL DSELB LOW HIGH DSEL DSELB DBUS DBUSB LOW HIGH readout_core
 
 .ends readout_pair
-
-* ----------------------------------------------------------------------------
-* Four pairs
-* ----------------------------------------------------------------------------
-
-vavdd     AVDD_SRC 0 {vdd}
-ravdd     AVDD_SRC AVDD 0.5
-
-* Low and high previous levels, each under a read of 0 V and 1.5 V and of 0.75 V
-xpair1 AVDD BUSN1 BUSP1 readout_pair previous=0.8 before=0.8  after=2.3
-xpair2 AVDD BUSN2 BUSP2 readout_pair previous=2.3 before=0.8  after=2.3
-xpair3 AVDD BUSN3 BUSP3 readout_pair previous=0.8 before=1.55 after=1.55
-xpair4 AVDD BUSN4 BUSP4 readout_pair previous=2.3 before=1.55 after=1.55
