@@ -3,7 +3,30 @@
 * ----------------------------------------------------------------------------
 
 .include ../netlist/readout_core.spice
+.include control.inc
 .include readout_pair.inc
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+* Decoupled supplies, then package and bond wire at the pins
+vavdd     AVDD_SRC 0 {vdd}
+ravdd     AVDD_SRC AVDD_DEC 0.5
+cavdd     AVDD_DEC 0 100n
+rpin_avdd AVDD_DEC AVDD 0.5
+vdvdd     DVDD_SRC 0 {dvdd}
+rdvdd     DVDD_SRC DVDD_DEC 0.5
+cdvdd     DVDD_DEC 0 100n
+rpin_dvdd DVDD_DEC DVDD 0.5
+
+* ----------------------------------------------------------------------------
+* Two pairs
+* ----------------------------------------------------------------------------
+
+* A 1.5 V step up on BUSP of pair 1 and down on BUSN of pair 2
+xpair1 AVDD DVDD BUSN1 BUSP1 readout_pair previous=0.8 before=0.8  after=2.3
+xpair2 AVDD DVDD BUSN2 BUSP2 readout_pair previous=2.3 before=0.8  after=2.3
 
 .control
 set num_threads=1
@@ -11,26 +34,15 @@ save v(busn1) v(busp1) v(busn2) v(busp2) v(xpair1.xdevice.xbank.cap_a_aft) v(xpa
 tran 1n 600n
 
 * ----------------------------------------------------------------------------
-* Final values
+* Waveforms for the settling figure
 * ----------------------------------------------------------------------------
 
-* The final value of each step is the read of the same cap level where the bus already
-* started at that level, in the other pair.
-meas tran final_high find v(busp2) at=577n
-meas tran final_low  find v(busn1) at=577n
-
-* ----------------------------------------------------------------------------
-* Settling from the slot start at 330 ns
-* ----------------------------------------------------------------------------
-
-let error_up   = abs(v(busp1) - final_high)
-let error_down = abs(v(busn2) - final_low)
-meas tran last_up   when error_up=1m   fall=last from=330n to=577n
-meas tran last_down when error_down=1m fall=last from=330n to=577n
-let settle_up   = 1e9 * (last_up - 330n)
-let settle_down = 1e9 * (last_down - 330n)
-echo "settle_ns = $&settle_up  (1.5 V up, BUSP)"
-echo "settle_ns = $&settle_down  (1.5 V down, BUSN)"
+* settle_ns comes from these waveforms, with the slot start at 330 ns and the read at 577 ns. The
+* final value of each step is the read of the same cap level where the bus already started at
+* that level, in the other pair.
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(busp1) v(busn2) v(busp2) v(busn1)
 
 * ----------------------------------------------------------------------------
 * Slew and residue of the precharge

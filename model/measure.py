@@ -56,6 +56,56 @@ def column(table, name, path="data"):
 
 
 # ----------------------------------------------------------------------------
+# Bus settling
+# ----------------------------------------------------------------------------
+
+NOT_SETTLED_NS = 1e6
+
+
+def settle_time(time, bus, final, start, read, band=1e-3):
+    """Time from start after which the bus stays within band of final up to the read.
+
+    The band is left and entered on either side, so the last crossing of |error| = band counts. A
+    bus outside the band at the read has not settled, whatever it did before."""
+    time, bus = np.asarray(time, float), np.asarray(bus, float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("settling needs a rising time axis")
+    if not time[0] <= start < read <= time[-1]:
+        raise MeasureError(f"window {start:g} to {read:g} s is not inside the waveform")
+    inside = (time > start) & (time < read)
+    window_time = np.concatenate(([start], time[inside], [read]))
+    window_bus = np.interp(window_time, time, bus)
+    error = np.abs(window_bus - final) - band
+    if error[-1] > 0:
+        return None
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    fraction = error[last] / (error[last] - error[last + 1])
+    return window_time[last] + fraction * (window_time[last + 1] - window_time[last]) - start
+
+
+def settle_figures(path, start, read, band=1e-3):
+    """settle_ns for the rising step on BUSP and the falling step on BUSN of the memory pairs.
+
+    Each step's final value is the read of the same cap level in the pair whose bus already
+    started at that level."""
+    table = read_table(path)
+    time = column(table, "time", path)
+    cases = [("v(busp1)", "v(busp2)", "1.5 V up, BUSP"), ("v(busn2)", "v(busn1)", "1.5 V down, BUSN")]
+    figures = []
+    for stepped, settled, case in cases:
+        final = float(np.interp(read, time, column(table, settled, path)))
+        found = settle_time(time, column(table, stepped, path), final, start, read, band)
+        if found is None:
+            figures.append(("settle_ns", NOT_SETTLED_NS, f"{case}, outside the band at the read"))
+        else:
+            figures.append(("settle_ns", found * 1e9, case))
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Linearity
 # ----------------------------------------------------------------------------
 
@@ -232,6 +282,10 @@ def main(arguments=None):
     noisy.add_argument("--temperature", type=float, default=27.0)
     noisy.add_argument("--totals", help="noise summary that must show the filter resistors")
     noisy.add_argument("--resistors", default="xfilter")
+    settling = commands.add_parser("settle")
+    settling.add_argument("path")
+    settling.add_argument("--start", type=float, required=True, help="slot start, s")
+    settling.add_argument("--read", type=float, required=True, help="read instant, s")
     loops = commands.add_parser("stability")
     loops.add_argument("folder")
     options = parser.parse_args(arguments)
@@ -246,6 +300,9 @@ def main(arguments=None):
             if options.totals:
                 total, count = resistor_noise(options.totals, options.resistors)
                 lines.append(f"filter_resistor_noise_uv = {total * 1e6:.6g}  ({count} rppd bodies)")
+        elif options.command == "settle":
+            found = settle_figures(options.path, options.start, options.read)
+            lines = [f"{name} = {value:.6g}  ({case})" for name, value, case in found]
         else:
             lines = [f"{name} = {value:.6g}  ({case})" for name, value, case in stability_figures(options.folder)]
     except MeasureError as error:
