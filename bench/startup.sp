@@ -44,23 +44,52 @@ xload_cas LOAD_CAS  LOAD_CAS  AVDD AVDD sg13_hv_pmos w=10u l=2u
 xload_foln LOAD_FOLN LOAD_FOLN AVDD AVDD sg13_hv_pmos w=10u l=2u
 xload_folp LOAD_FOLP LOAD_FOLP AVDD AVDD sg13_hv_pmos w=10u l=2u
 
+* ----------------------------------------------------------------------------
+* Bias generator started from zero current
+* ----------------------------------------------------------------------------
+
+* A third bias generator has AVDD up from the start and leaves the operating point with both
+* mirror rails held at their zero-current levels, so only its start-up circuit can bring it up.
+vavdd_up   AVDD_UP_SRC 0 {vdd}
+ravdd_up   AVDD_UP_SRC AVDD_UP 0.5
+xbias_zero AVDD_UP 0 ZERO_INT ZERO_CAS ZERO_FOLN ZERO_FOLP bias_generator
+vzero_int  ZLOAD_INT ZERO_INT 0
+xzload_int  ZLOAD_INT  ZLOAD_INT  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
+xzload_cas  ZERO_CAS   ZERO_CAS   AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
+xzload_foln ZERO_FOLN  ZERO_FOLN  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
+xzload_folp ZERO_FOLP  ZERO_FOLP  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
+.ic v(xbias_zero.vn)=0 v(xbias_zero.vp)={vdd}
+
 .control
 set num_threads=1
-save i(vsink_int) i(vsink_foln) i(vtest_pin) i(vref_pin) i(vbusn_pin) i(vbusp_pin) i(vavdd_ramp) v(AVDD)
+save i(vzero_int) i(vsink_int) i(vsink_foln) i(vtest_pin) i(vref_pin) i(vbusn_pin) i(vbusp_pin) i(vavdd_ramp) v(AVDD)
 tran 1n 9u
 
 * ----------------------------------------------------------------------------
-* Bias settling after the AVDD ramp
+* Bias settling after the AVDD ramp and from zero current
 * ----------------------------------------------------------------------------
 
+* The last time outside 2 % of the final current sets settle_us. The final current must lie
+* within 5 to 15 uA of the 10 uA design, or the bias has not started and settle_us prints 1000 us.
 meas tran final_int find i(vsink_int) at=5.9u
 let error_int = abs(i(vsink_int) - final_int) / abs(final_int) - 0.02
-meas tran last_int when error_int=0 fall=last from=0 to=5.9u
+let last_int = vecmax(time * (error_int gt 0) * (time le 5.9u))
 let settle = 1e6 * (last_int - 1.1u)
-let settle_us = settle * (settle gt 0) + 0
-echo "settle_us = $&settle_us"
+let started = (abs(final_int) gt 5e-6) & (abs(final_int) lt 15e-6)
+let settle_us = (settle * (settle gt 0)) * started + 1000 * (1 - started)
+echo "settle_us = $&settle_us  (AVDD ramp)"
 let bias_ua = 1e6 * abs(final_int)
-echo "bias_current_ua = $&bias_ua"
+echo "bias_current_ua = $&bias_ua  (AVDD ramp)"
+
+meas tran final_zero find i(vzero_int) at=5.9u
+let error_zero = abs(i(vzero_int) - final_zero) / abs(final_zero) - 0.02
+let last_zero = vecmax(time * (error_zero gt 0) * (time le 5.9u))
+let settle_zero = 1e6 * last_zero
+let started_zero = (abs(final_zero) gt 5e-6) & (abs(final_zero) lt 15e-6)
+let settle_zero_us = settle_zero * started_zero + 1000 * (1 - started_zero)
+echo "settle_us = $&settle_zero_us  (from zero current, AVDD up)"
+let zero_ua = 1e6 * abs(final_zero)
+echo "bias_current_ua = $&zero_ua  (from zero current, AVDD up)"
 
 * ----------------------------------------------------------------------------
 * Currents while DVDD is absent
