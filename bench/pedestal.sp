@@ -1,34 +1,109 @@
 * ----------------------------------------------------------------------------
-* pedestal.sp  whole channel, empty frames on A and B
+* pedestal.sp  readout core, empty frames on A and B
 * ----------------------------------------------------------------------------
 
-.include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
-.include ../netlist/channel.spice
-.include channel_bench.inc
-.include channel_frames.inc
-.include channel_static.inc
+.include control.inc
 
-* Short frames keep each mismatch sample cheap. Both sets see the same timing, so the
-* difference of their reads is the pedestal difference alone.
-.param t0=0.5u tf=4u
-.param t_sbef=2u t_saft=2.1u t_read=1.2u t_charge=3u t_cds=1.5u
-.param cf_code=15 bw_code=0 test_code=0 vtest_step=0
+* Both sets acquire the reset level together and are then read in turn. The integrator is
+* common to both sets, so a bench source through the filter stands in for it, and every
+* difference of the two reads arises in the core, its shifters and its switches.
 
-vpixel PIXEL 0 0
+* ----------------------------------------------------------------------------
+* Supplies, references and bias
+* ----------------------------------------------------------------------------
+
+vavdd     AVDD_SRC 0 {vdd}
+ravdd     AVDD_SRC AVDD_DEC 0.5
+cavdd     AVDD_DEC 0 100n
+rpin_avdd AVDD_DEC AVDD 0.5
+vdvdd     DVDD_SRC 0 {dvdd}
+rdvdd     DVDD_SRC DVDD_DEC 0.5
+cdvdd     DVDD_DEC 0 100n
+rpin_dvdd DVDD_DEC DVDD 0.5
+
+vvpre     VPRE_SRC 0 0.8
+rvpre     VPRE_SRC VPRE 500
+cvpre     VPRE 0 100n
+
+xbias AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
+xload_int IB_INT IB_INT AVDD AVDD sg13_hv_pmos w=10u l=2u
+xload_cas IB_CAS IB_CAS AVDD AVDD sg13_hv_pmos w=10u l=2u
+
+* ----------------------------------------------------------------------------
+* Integrator output and filter at BW = 0
+* ----------------------------------------------------------------------------
+
+vreset    RESET_LEVEL 0 0.8
+rsource   RESET_LEVEL INT_OUT 100
+vhigh     HIGH 0 {vdd}
+vlow      LOW  0 0
+xfilter INT_OUT FILT HIGH HIGH HIGH LOW LOW LOW FILT_RST FILT_RSTB AVDD 0 bandwidth_filter
+
+* ----------------------------------------------------------------------------
+* Bus
+* ----------------------------------------------------------------------------
+
+cbusn_idle BUSN 0 3p
+cbusn_adc  BUSN 0 2p
+cbusp_idle BUSP 0 3p
+cbusp_adc  BUSP 0 2p
+
+* ----------------------------------------------------------------------------
+* Frame and slots
+* ----------------------------------------------------------------------------
+
+* Sequencer timing on a 10 ns clock: reset to 300 ns, before caps track to 800 ns, after caps
+* track from 900 to 1400 ns, then a 25-cycle slot for A at 1.5 us and for B at 1.8 us.
+.param edge=1n hi={dvdd} ta=1.5u tb=1.8u
+vfrst_n   FILT_RST_N_S 0 PWL(0 0 300n 0 {300n+edge} {hi})
+vacq_abef ACQ_A_BEF_S  0 PWL(0 {hi} 800n {hi} {800n+edge} 0)
+vacq_bbef ACQ_B_BEF_S  0 PWL(0 {hi} 800n {hi} {800n+edge} 0)
+vacq_aaft ACQ_A_AFT_S  0 PWL(0 {hi} 300n {hi} {300n+edge} 0 900n 0 {900n+edge} {hi} 1400n {hi} {1400n+edge} 0)
+vacq_baft ACQ_B_AFT_S  0 PWL(0 {hi} 300n {hi} {300n+edge} 0 900n 0 {900n+edge} {hi} 1400n {hi} {1400n+edge} 0)
+vfol_rst  FOL_RST_N_S  0 PWL(0 0 {ta} 0 {ta+edge} {hi} {ta+260n} {hi} {ta+260n+edge} 0
++                                {tb} 0 {tb+edge} {hi} {tb+260n} {hi} {tb+260n+edge} 0)
+vfol_sel_a FOL_SEL_A_S 0 PWL(0 0 {ta+10n} 0 {ta+10n+edge} {hi} {ta+180n} {hi} {ta+180n+edge} 0)
+vfol_sel_b FOL_SEL_B_S 0 PWL(0 0 {tb+10n} 0 {tb+10n+edge} {hi} {tb+180n} {hi} {tb+180n+edge} 0)
+vfol_bus  FOL_BUS_S    0 PWL(0 0 {ta+10n} 0 {ta+10n+edge} {hi} {ta+180n} {hi} {ta+180n+edge} 0
++                                {tb+10n} 0 {tb+10n+edge} {hi} {tb+180n} {hi} {tb+180n+edge} 0)
+vcap_bus_a CAP_BUS_A_S 0 PWL(0 0 {ta+190n} 0 {ta+190n+edge} {hi} {ta+250n} {hi} {ta+250n+edge} 0)
+vcap_bus_b CAP_BUS_B_S 0 PWL(0 0 {tb+190n} 0 {tb+190n+edge} {hi} {tb+250n} {hi} {tb+250n+edge} 0)
+
+xcfilt_rst  DVDD AVDD FILT_RST_N_S FILT_RSTB  FILT_RST   control
+xcacq_abef  DVDD AVDD ACQ_A_BEF_S  ACQ_A_BEF  ACQ_A_BEFB control
+xcacq_aaft  DVDD AVDD ACQ_A_AFT_S  ACQ_A_AFT  ACQ_A_AFTB control
+xcacq_bbef  DVDD AVDD ACQ_B_BEF_S  ACQ_B_BEF  ACQ_B_BEFB control
+xcacq_baft  DVDD AVDD ACQ_B_AFT_S  ACQ_B_AFT  ACQ_B_AFTB control
+xcfol_rst   DVDD AVDD FOL_RST_N_S  FOL_RSTB   FOL_RST    control
+xcfol_sel_a DVDD AVDD FOL_SEL_A_S  FOL_SEL_A  FOL_SEL_AB control
+xcfol_sel_b DVDD AVDD FOL_SEL_B_S  FOL_SEL_B  FOL_SEL_BB control
+xcfol_bus   DVDD AVDD FOL_BUS_S    FOL_BUS    FOL_BUSB   control
+xccap_bus_a DVDD AVDD CAP_BUS_A_S  CAP_BUS_A  CAP_BUS_AB control
+xccap_bus_b DVDD AVDD CAP_BUS_B_S  CAP_BUS_B  CAP_BUS_BB control
+
+* ----------------------------------------------------------------------------
+* Readout core
+* ----------------------------------------------------------------------------
+
+xcore AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
++ ACQ_A_BEF ACQ_A_BEFB ACQ_A_AFT ACQ_A_AFTB ACQ_B_BEF ACQ_B_BEFB ACQ_B_AFT ACQ_B_AFTB
++ FOL_RST FOL_RSTB FOL_SEL_A FOL_SEL_AB FOL_SEL_B FOL_SEL_BB FOL_BUS FOL_BUSB
++ CAP_BUS_A CAP_BUS_AB CAP_BUS_B CAP_BUS_BB readout_core
 
 .control
 set num_threads=1
-save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b)
-tran 1n 10.2u
+save v(busp) v(busn) v(cap_bus_a) v(cap_bus_b)
+tran 1n 2.1u
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------
 * Read values
 * ----------------------------------------------------------------------------
 
-meas tran end_a when v(xdut.cap_bus_a)=1.5 fall=1
-meas tran end_b when v(xdut.cap_bus_b)=1.5 fall=2
+* Each read is taken 3 ns before its capacitor leaves the bus.
+meas tran end_a when v(cap_bus_a)=1.5 fall=1
+meas tran end_b when v(cap_bus_b)=1.5 fall=1
 let at_a = end_a - 3n
 let at_b = end_b - 3n
 meas tran read_a find cds at=$&at_a
