@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl sim test check signoff clean
+.PHONY: all netlist rtl sim test check signoff crossings clean
 
 all: netlist rtl
 
@@ -41,18 +41,25 @@ build/sequencer.vvp: bench/sequencer_clock.sv rtl/sequencer.sv
 # ----------------------------------------------------------------------------
 
 sim: netlist rtl
+	@echo "sim: the whole channel at typical, about 3 minutes"
 	signoff sim signoff/channel.toml chain --corner typical
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist rtl
+	@echo "signoff: every bench at every corner, about 15 minutes on 8 cores and 90 CPU minutes"
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
 check: netlist rtl test signoff
+
+# Outside CI. It rewrites doc/crossings.rst.
+crossings: netlist rtl
+	@echo "crossings: block benches at five crossings, about 15 minutes on 4 cores"
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 clean:
 	rm -rf build

@@ -18,12 +18,14 @@ cdvdd     DVDD_DEC 0 100n
 rpin_avdd AVDD_PIN AVDD 0.5
 rpin_dvdd DVDD_PIN DVDD 0.5
 
-vvref     VREF_SRC 0 0.8
+* VREF and VPRE at their nominal 0.8 V unless a crossing sets vref
+.param vref=0.8
+vvref     VREF_SRC 0 {vref}
 rvref     VREF_SRC VREF_DEC 500
 cvref     VREF_DEC 0 100n
 vref_pin  VREF_DEC VREF 0
 
-vvpre     VPRE_SRC 0 0.8
+vvpre     VPRE_SRC 0 {vref}
 rvpre     VPRE_SRC VPRE_DEC 500
 cvpre     VPRE_DEC 0 100n
 vpre_pin  VPRE_DEC VPRE 0
