@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl sim test check signoff clean
+.PHONY: all netlist rtl layout plot sim test check signoff clean
 
 all: netlist rtl
 
@@ -23,6 +23,39 @@ build/netlist/%.spice: schematic/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The drawn core's schematic view holds its leaves, so that LVS sees one file. xschem comments
+# out the top cell's .subckt lines, which are restored here, and each file's .end is dropped.
+netlist: build/netlist/readout_core_full.spice
+
+build/netlist/readout_core_full.spice: netlist/readout_core.spice build/netlist/sample_bank.spice \
+                                       build/netlist/precharge_follower.spice
+	@mkdir -p $(@D)
+	{ echo "* readout_core with its leaf cells, written by make from the files below"; \
+	  for file in $^; do echo "* $$file"; \
+	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
+	          -e '/^\.end$$/d' $$file; done; } > $@
+
+# ----------------------------------------------------------------------------
+# Layout of the readout core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/readout_core.gds
+
+build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@echo "magic draws readout_core from layout/readout_core.tcl (a few seconds)"
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/readout_core.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+plot: doc/readout_core.png
+
+doc/readout_core.png: build/layout/readout_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------------
 # Sequencer for co-simulation
