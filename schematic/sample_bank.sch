@@ -44,9 +44,6 @@ C {devices/lab_pin.sym} 200 30 0 1 {name=l6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CABEF4 model=cap_cmim w=40.77e-6 l=40.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l7 lab=CAP_A_BEF}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CWABEF model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 lab=CAP_A_BEF}
-C {devices/lab_pin.sym} 400 30 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 550 0 0 0 {name=CAAFT1 model=cap_cmim w=40.77e-6 l=40.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 -30 0 1 {name=l11 lab=CAP_A_AFT}
 C {devices/lab_pin.sym} 550 30 0 1 {name=l12 lab=VSS}
@@ -59,9 +56,6 @@ C {devices/lab_pin.sym} 750 30 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 850 0 0 0 {name=CAAFT4 model=cap_cmim w=40.77e-6 l=40.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 850 -30 0 1 {name=l17 lab=CAP_A_AFT}
 C {devices/lab_pin.sym} 850 30 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 950 0 0 0 {name=CWAAFT model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 950 -30 0 1 {name=l19 lab=CAP_A_AFT}
-C {devices/lab_pin.sym} 950 30 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=CBBEF1 model=cap_cmim w=40.77e-6 l=40.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l21 lab=CAP_B_BEF}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l22 lab=VSS}
@@ -74,9 +68,6 @@ C {devices/lab_pin.sym} 1300 30 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CBBEF4 model=cap_cmim w=40.77e-6 l=40.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l27 lab=CAP_B_BEF}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CWBBEF model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -30 0 1 {name=l29 lab=CAP_B_BEF}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1650 0 0 0 {name=CBAFT1 model=cap_cmim w=40.77e-6 l=40.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -30 0 1 {name=l31 lab=CAP_B_AFT}
 C {devices/lab_pin.sym} 1650 30 0 1 {name=l32 lab=VSS}
@@ -89,10 +80,6 @@ C {devices/lab_pin.sym} 1850 30 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1950 0 0 0 {name=CBAFT4 model=cap_cmim w=40.77e-6 l=40.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1950 -30 0 1 {name=l37 lab=CAP_B_AFT}
 C {devices/lab_pin.sym} 1950 30 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2050 0 0 0 {name=CWBAFT model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2050 -30 0 1 {name=l39 lab=CAP_B_AFT}
-C {devices/lab_pin.sym} 2050 30 0 1 {name=l40 lab=VSS}
-T {CW*: estimated top plate wiring across the interleaved units} 0 60 0 0 0.2 0.2 {}
 T {acquisition switches} 0 200 0 0 0.2 0.2 {}
 T {MACQ*: Ron under 0.9k against the 25k filter, small gate area for little charge on 10 pF} 0 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MACQABEFN l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -177,13 +164,6 @@ C {devices/lab_pin.sym} 1370 580 0 1 {name=l101 lab=FOL_AFT}
 C {devices/lab_pin.sym} 1370 520 0 1 {name=l102 lab=CAP_B_AFT}
 C {devices/lab_pin.sym} 1330 550 0 0 {name=l103 lab=SEL_BB}
 C {devices/lab_pin.sym} 1370 550 0 1 {name=l104 lab=AVDD}
-C {sg13g2_pr/cap_cpara.sym} 1600 550 0 0 {name=CWFOLBEF model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 520 0 1 {name=l105 lab=FOL_BEF}
-C {devices/lab_pin.sym} 1600 580 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 550 0 0 {name=CWFOLAFT model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 520 0 1 {name=l107 lab=FOL_AFT}
-C {devices/lab_pin.sym} 1700 580 0 1 {name=l108 lab=VSS}
-T {CWFOL*: estimated wire to the follower input} 1600 610 0 0 0.2 0.2 {}
 T {cap to bus} 0 700 0 0 0.2 0.2 {}
 T {MBUS*: Ron at most 1k from 0.75 to 2.52 V at 3.0 V, so the cap settles on the 5 pF bus in 60 ns} 0 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MBUSABEFN l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -226,10 +206,3 @@ C {devices/lab_pin.sym} 1370 830 0 1 {name=l137 lab=BUSP}
 C {devices/lab_pin.sym} 1370 770 0 1 {name=l138 lab=CAP_B_AFT}
 C {devices/lab_pin.sym} 1330 800 0 0 {name=l139 lab=BUS_BB}
 C {devices/lab_pin.sym} 1370 800 0 1 {name=l140 lab=AVDD}
-C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CWBUSN model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 770 0 1 {name=l141 lab=BUSN}
-C {devices/lab_pin.sym} 1600 830 0 1 {name=l142 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 800 0 0 {name=CWBUSP model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 770 0 1 {name=l143 lab=BUSP}
-C {devices/lab_pin.sym} 1700 830 0 1 {name=l144 lab=VSS}
-T {CWBUS*: estimated wire from the switches to the pin} 1600 860 0 0 0.2 0.2 {}
