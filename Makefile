@@ -26,6 +26,8 @@ build/netlist/%.spice: schematic/%.sch
 
 # The drawn core's schematic view holds its leaves, so that LVS sees one file. xschem comments
 # out the top cell's .subckt lines, which are restored here, and each file's .end is dropped.
+# The follower keeps its estimated wire loads for the benches that simulate it alone, and they
+# are dropped here, since the extracted layout holds the real ones.
 netlist: build/netlist/readout_core_full.spice
 
 build/netlist/readout_core_full.spice: netlist/readout_core.spice build/netlist/sample_bank.spice \
@@ -34,7 +36,7 @@ build/netlist/readout_core_full.spice: netlist/readout_core.spice build/netlist/
 	{ echo "* readout_core with its leaf cells, written by make from the files below"; \
 	  for file in $^; do echo "* $$file"; \
 	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
-	          -e '/^\.end$$/d' $$file; done; } > $@
+	          -e '/^\.end$$/d' -e '/ cparasitic /d' $$file; done; } > $@
 
 # ----------------------------------------------------------------------------
 # Layout of the readout core

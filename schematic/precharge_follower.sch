@@ -195,3 +195,10 @@ C {devices/lab_pin.sym} 770 1870 0 1 {name=l122 lab=BUS}
 C {devices/lab_pin.sym} 730 1900 0 0 {name=l123 lab=FBUSB}
 C {devices/lab_pin.sym} 770 1900 0 1 {name=l124 lab=AVDD}
 T {MFN, MFP: Ron under 0.9k, bus RC well inside the precharge phase} 500 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1900 0 0 {name=CWIN model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1870 0 1 {name=l125 lab=IN}
+C {devices/lab_pin.sym} 1000 1930 0 1 {name=l126 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 1900 0 0 {name=CWBUS model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1870 0 1 {name=l127 lab=BUS}
+C {devices/lab_pin.sym} 1100 1930 0 1 {name=l128 lab=VSS}
+T {CWIN, CWBUS: estimated wire loads} 1000 1950 0 0 0.2 0.2 {}
