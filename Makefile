@@ -7,10 +7,11 @@ CELLS   := bias_generator integrator_amplifier feedback_bank bandwidth_filter \
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: all netlist rtl layout plot sim test check signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -81,7 +82,7 @@ sim: netlist rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
