@@ -50,6 +50,8 @@ layout: build/layout/readout_core.gds
 build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@echo "magic draws readout_core from layout/readout_core.tcl (a few seconds)"
+	@# Magic would load cells left from an earlier run instead of drawing them anew
+	rm -f $(@D)/*.mag $(@D)/*.ext $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/readout_core.tcl > magic.log 2>&1 \
 	    || { tail -20 magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
