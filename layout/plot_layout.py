@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py  picture of the drawn readout core
+# plot_layout.py  writes doc/readout_core.png from the core layout
 # ----------------------------------------------------------------------------
 
 import sys
