@@ -207,16 +207,16 @@ proc place_row {groups base x0} {
 }
 
 set body_taps {}
-set row_x0 [expr {$edge_margin + 24 * $spine_pitch}]
+set row_x0 [expr {$edge_margin + 2 * $spine_pitch}]
 
 # Bands from the bottom: passives, nmos sources and drains, nmos, nmos gates, pmos sources and
 # drains, pmos, pmos gates. Track counts are fixed before placing, so the bands do not move.
 set passive_y0  2.0
 set passive_h   28.0
-set nmos_sd_tracks 12
-set nmos_g_tracks  8
-set pmos_sd_tracks 12
-set pmos_g_tracks  8
+set nmos_sd_tracks 10
+set nmos_g_tracks  6
+set pmos_sd_tracks 10
+set pmos_g_tracks  6
 
 set nmos_sd_top [expr {$passive_y0 + $passive_h + $nmos_sd_tracks * $track_pitch}]
 set nmos_base   [expr {$nmos_sd_top + $band_gap}]
