@@ -448,8 +448,8 @@ set channel_nets {A_BEF B_BEF B_AFT A_AFT}
 
 set plate        40.37
 set plate_gap    3.63
-set channel      20.2
-set track_step   4.4
+set channel      34.0
+set track_step   4.0
 set row_pitch    [expr {$plate + $plate_gap}]
 set column_x     [list 0.0 [expr {$plate + $channel}] \
                       [expr {2 * $plate + $channel + $plate_gap}] \
@@ -473,9 +473,15 @@ place $half XHALFAFT [expr {$right_x0 - [lindex $half_box 0] - [lindex $half_box
 select cell XHALFAFT
 sideways
 
-set distribution_y0 [expr {$half_top_y + 3.0}]
+# Distribution lines: the four sample nets between five grounded shields
+set distribution_y0    [expr {$half_top_y + 3.0}]
 set distribution_pitch 4.0
-set array_y3 [expr {$distribution_y0 + 3 * $distribution_pitch + 6.0 + 21.0}]
+set distribution_index {A_BEF 1 B_BEF 3 B_AFT 5 A_AFT 7}
+set array_y3 [expr {$distribution_y0 + 8 * $distribution_pitch + 6.0 + 21.0}]
+
+proc distribution_y {index} {
+    return [expr {$::distribution_y0 + $index * $::distribution_pitch}]
+}
 
 foreach row {0 1 2 3} {
     set y [expr {$array_y3 + (3 - $row) * $row_pitch}]
@@ -486,22 +492,35 @@ foreach row {0 1 2 3} {
     }
 }
 
-# Bottom plates: one Metal5 sheet under the whole array
-set array_left  [expr {$axis - ([lindex $column_x 3] - [lindex $column_x 0]) / 2.0 - 20.985}]
-set array_right [expr {2 * $axis - $array_left}]
+# Bottom plates: one Metal5 sheet under the whole array, which also grounds the shields above it
+set array_left   [expr {$axis - ([lindex $column_x 3] - [lindex $column_x 0]) / 2.0 - 20.985}]
+set array_right  [expr {2 * $axis - $array_left}]
 set array_bottom [expr {$array_y3 - 20.985}]
 set array_topy   [expr {$array_y3 + 3 * $row_pitch + 20.985}]
-rect metal5 $array_left [expr {$array_bottom - 2.0}] $array_right $array_topy
+set shield_top   [expr {$array_topy + 4.0}]
+rect metal5 $array_left [expr {$array_bottom - 2.0}] $array_right $shield_top
 
-# Top plates: TopMetal1 tabs into the two channels, TopMetal2 tracks down to the distribution
-proc channel_track {channel_index net} {
+# Channel lines alternate shield and sample net, so no two sample nets run side by side. Each
+# channel is 34 wide: nine TopMetal2 lines at the minimum width and space.
+proc channel_x {channel_index position} {
     set left_edge [expr {$::axis - ([lindex $::column_x 3] - [lindex $::column_x 0]) / 2.0 \
         + [lindex $::column_x [expr {2 * $channel_index}]] + $::plate / 2.0}]
-    set k [lsearch $::channel_nets $net]
-    return [expr {$left_edge + 3.5 + $k * $::track_step}]
+    return [expr {$left_edge + 1.0 + $position * $::track_step}]
 }
 
-set distribution_index {A_BEF 0 B_BEF 1 B_AFT 2 A_AFT 3}
+proc channel_track {channel_index net} {
+    return [channel_x $channel_index [dict get $::distribution_index $net]]
+}
+
+# Metal5 wider than 30 needs slits except under a MIM, so the sheet leaves the channels open
+# between its bands above and below the array.
+foreach channel_index {0 1} {
+    set x1 [channel_x $channel_index 0]
+    box [fmt [expr {$x1 - 0.2}]] [fmt $array_bottom] [fmt [expr {$x1 + 32.2}]] [fmt $array_topy]
+    erase metal5
+}
+
+# Top plates: TopMetal1 tabs into the two channels
 foreach row {0 1 2 3} {
     set y [expr {$array_y3 + (3 - $row) * $row_pitch}]
     foreach column {0 1 2 3} {
@@ -516,21 +535,35 @@ foreach row {0 1 2 3} {
     }
 }
 
+# Channel tracks down to their distribution lines
+set highest [expr {$array_y3 + 3 * $row_pitch + 8.0}]
 foreach channel_index {0 1} {
     foreach net $channel_nets {
         set tx [channel_track $channel_index $net]
-        set dy [expr {$distribution_y0 + [dict get $distribution_index $net] * $distribution_pitch}]
-        set highest [expr {$array_y3 + 3 * $row_pitch + 8.0}]
+        set dy [distribution_y [dict get $distribution_index $net]]
         vline metal7 $tx $dy [expr {$highest + 1.0}] 2.0
         topvia2 $tx $dy
     }
 }
 
-set distribution_left  [expr {[channel_track 0 A_BEF] - 1.0}]
-set distribution_right [expr {[channel_track 1 A_AFT] + 1.0}]
-foreach net $channel_nets {
-    set dy [expr {$distribution_y0 + [dict get $distribution_index $net] * $distribution_pitch}]
-    hline metal6 $dy [expr {min($distribution_left, $left_x0)}] [expr {max($distribution_right, $right_x0)}] 2.0
+# Shields: TopMetal2 in the channels, TopMetal1 in the distribution, tied at each crossing
+set distribution_left  [channel_x 0 0]
+set distribution_right [channel_x 1 8]
+set distribution_from  [expr {min($distribution_left, $left_x0) - 1.0}]
+set distribution_to    [expr {max($distribution_right, $right_x0) + 1.0}]
+for {set index 0} {$index <= 8} {incr index} {
+    hline metal6 [distribution_y $index] $distribution_from $distribution_to 2.0
+}
+foreach channel_index {0 1} {
+    foreach position {0 2 4 6 8} {
+        set sx [channel_x $channel_index $position]
+        vline metal7 $sx [expr {[distribution_y 0] - 1.0}] $shield_top 2.0
+        foreach index {0 2 4 6 8} {
+            topvia2 $sx [distribution_y $index]
+        }
+        topvia2 $sx [expr {$shield_top - 1.5}]
+        topvia1 $sx [expr {$shield_top - 1.5}]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -546,7 +579,7 @@ proc half_x {side x} {
 foreach side {BEF AFT} {
     foreach {generic net} [list CAPA A_$side CAPB B_$side] {
         set x [half_x $side $spine($generic)]
-        set dy [expr {$distribution_y0 + [dict get $distribution_index $net] * $distribution_pitch}]
+        set dy [distribution_y [dict get $distribution_index $net]]
         vline metal4 $x $half_top_y $dy 0.3
         via via4 $x $dy
         topvia1 $x $dy
