@@ -627,11 +627,13 @@ foreach side {BEF AFT} {
 # Output
 # ----------------------------------------------------------------------------
 
+# Magic's own rules, for the log. Sign-off runs the kit's KLayout deck on the GDS.
 select top cell
 drc check
 drc catchup
-puts "DRC count: [drc count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why [llength $boxes] [lindex $boxes 0]" }
+set violations [drc listall why]
+puts "Magic DRC: [expr {[llength $violations] / 2}] rules violated"
+foreach {why boxes} $violations { puts "Magic DRC: $why, [llength $boxes] at [lindex $boxes 0]" }
 writeall force
 gds write $top.gds
 quit -noprompt
