@@ -7,10 +7,11 @@ CELLS   := bias_generator integrator_amplifier feedback_bank bandwidth_filter \
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist rtl sim test check signoff crossings clean
+.PHONY: all netlist rtl layout plot sim test check signoff crossings clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -23,6 +24,43 @@ build/netlist/%.spice: schematic/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The drawn core's schematic view holds its leaves, so that LVS sees one file. xschem comments
+# out the top cell's .subckt lines, which are restored here, and each file's .end is dropped.
+# The follower keeps its estimated wire loads for the benches that simulate it alone, and they
+# are dropped here, since the extracted layout holds the real ones.
+netlist: build/netlist/readout_core_full.spice
+
+build/netlist/readout_core_full.spice: netlist/readout_core.spice build/netlist/sample_bank.spice \
+                                       build/netlist/precharge_follower.spice
+	@mkdir -p $(@D)
+	{ echo "* readout_core with its leaf cells, written by make from the files below"; \
+	  for file in $^; do echo "* $$file"; \
+	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
+	          -e '/^\.end$$/d' -e '/ cparasitic /d' $$file; done; } > $@
+
+# ----------------------------------------------------------------------------
+# Layout of the readout core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/readout_core.gds
+
+build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@echo "magic draws readout_core from layout/readout_core.tcl (a few seconds)"
+	@# Magic would load cells left from an earlier run instead of drawing them anew
+	rm -f $(@D)/*.mag $(@D)/*.ext $(@D)/*.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/readout_core.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+plot: doc/readout_core.png
+
+doc/readout_core.png: build/layout/readout_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------------
 # Sequencer for co-simulation
@@ -47,7 +85,7 @@ sim: netlist rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@echo "signoff: every bench at every corner, about 15 minutes on 8 cores and 90 CPU minutes"
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -57,7 +95,7 @@ signoff: netlist rtl
 check: netlist rtl test signoff
 
 # Outside CI. It rewrites doc/crossings.rst.
-crossings: netlist rtl
+crossings: netlist rtl layout
 	@echo "crossings: block benches at five crossings, about 15 minutes on 4 cores"
 	$(PYTHON) scripts/crossings.py --jobs 4
 
