@@ -20,14 +20,8 @@ vvpre     VPRE_SRC 0 0.8
 rvpre     VPRE_SRC VPRE 500
 cvpre     VPRE 0 100n
 
-xbias_previous AVDD 0 PIB_INT PIB_CAS PIB_FOLN PIB_FOLP bias_generator
-xbias_device   AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
-
-* Mirror loads stand in for the integrators that take the other two currents
-xload_int PIB_INT  PIB_INT  AVDD AVDD sg13_hv_pmos w=10u l=2u
-xload_cas PIB_CAS  PIB_CAS  AVDD AVDD sg13_hv_pmos w=10u l=2u
-xload_dint IB_INT   IB_INT   AVDD AVDD sg13_hv_pmos w=10u l=2u
-xload_dcas IB_CAS   IB_CAS   AVDD AVDD sg13_hv_pmos w=10u l=2u
+* Bias currents and switch controls come from pair_drive, which the deck includes: the
+* channel's own bias generators and shifters, or bench sources for the core alone.
 
 * ----------------------------------------------------------------------------
 * Cap levels before the slots
@@ -51,7 +45,7 @@ bdrive_p  BUSP 0 I = (v(BUSP) - v(LEVEL_P)) / 100 * v(DRIVE)
 * ----------------------------------------------------------------------------
 
 * Each slot is 25 cycles of 10 ns: release, 17 precharge, break, 6 on the bus, as the sequencer
-* gives them. Every control passes a kit buffer at DVDD and a level shifter, as in the channel.
+* gives them at DVDD level. pair_drive turns them into the core's switch controls.
 .param tp=30n td=330n edge=1n hi={dvdd}
 vset      SET_S      0 PWL(0 {hi} 5n {hi} {5n+edge} 0)
 vpfrst_n  PFRST_N_S  0 PWL(0 0 {tp} 0 {tp+edge} {hi} {tp+260n} {hi} {tp+260n+edge} 0)
@@ -61,13 +55,9 @@ vdfrst_n  DFRST_N_S  0 PWL(0 0 {td} 0 {td+edge} {hi} {td+260n} {hi} {td+260n+edg
 vdsel     DSEL_S     0 PWL(0 0 {td+10n} 0 {td+10n+edge} {hi} {td+180n} {hi} {td+180n+edge} 0)
 vdbus     DBUS_S     0 PWL(0 {hi} 5n {hi} {5n+edge} 0 {td+190n} 0 {td+190n+edge} {hi} {td+250n} {hi} {td+250n+edge} 0)
 
-xset      DVDD AVDD SET_S     SET    SETB   control
-xpfrst    DVDD AVDD PFRST_N_S PFRSTB PFRST  control
-xpsel     DVDD AVDD PSEL_S    PSEL   PSELB  control
-xpbus     DVDD AVDD PBUS_S    PBUS   PBUSB  control
-xdfrst    DVDD AVDD DFRST_N_S DFRSTB DFRST  control
-xdsel     DVDD AVDD DSEL_S    DSEL   DSELB  control
-xdbus     DVDD AVDD DBUS_S    DBUS   DBUSB  control
+xdrive AVDD DVDD SET_S PFRST_N_S PSEL_S PBUS_S DFRST_N_S DSEL_S DBUS_S
++ PIB_FOLN PIB_FOLP IB_FOLN IB_FOLP
++ SET SETB PFRST PFRSTB PSEL PSELB PBUS PBUSB DFRST DFRSTB DSEL DSELB DBUS DBUSB pair_drive
 
 vlow      LOW  0 0
 vhigh     HIGH 0 {vdd}

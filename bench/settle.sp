@@ -4,6 +4,7 @@
 
 .include ../netlist/readout_core.spice
 .include control.inc
+.include pair_drive_channel.inc
 .include readout_pair.inc
 
 * ----------------------------------------------------------------------------
