@@ -59,23 +59,39 @@ def column(table, name, path="data"):
 # Linearity
 # ----------------------------------------------------------------------------
 
-def nonlinearity(charge, output, sample_set, full_scale_charge):
-    """Worst deviation from the best straight line, in % of the full-scale output.
-
-    The line has one slope and one offset for each sample set, so the A-to-B pedestal, which is a
-    separate figure, does not count as nonlinearity."""
-    charge, output, sample_set = map(np.asarray, (charge, output, sample_set))
+def set_pedestals(charge, output, sample_set):
+    """Mean zero-charge output of each set less that of the first set."""
     sets = sorted(set(sample_set.tolist()))
-    if len(charge) < len(sets) + 2:
-        raise MeasureError("too few points for a straight-line fit")
-    design = np.column_stack([charge] + [(sample_set == name).astype(float) for name in sets])
-    solution, *_ = np.linalg.lstsq(design, output, rcond=None)
-    slope = solution[0]
+    if len(sets) < 2:
+        raise MeasureError("points of both sample sets are needed")
+    zero = np.abs(charge) <= 1e-18
+    level = {}
+    for name in sets:
+        mask = zero & (sample_set == name)
+        if not mask.any():
+            raise MeasureError(f"set {name:g} has no zero-charge frame to measure its pedestal")
+        level[name] = float(np.mean(output[mask]))
+    return {name: level[name] - level[sets[0]] for name in sets}
+
+
+def nonlinearity(charge, output, sample_set, full_scale_charge):
+    """Worst deviation from one straight line through every point, in % of the full-scale output.
+
+    Each set's pedestal, taken from its own zero-charge frames, comes off first. A free offset for
+    each set would absorb part of a bow, since the sets hold different charges."""
+    charge, output, sample_set = (np.asarray(value, dtype=float) for value in (charge, output, sample_set))
+    if not len(charge) == len(output) == len(sample_set):
+        raise MeasureError("charge, output and set differ in length")
+    pedestal = set_pedestals(charge, output, sample_set)
+    if len(set(charge.tolist())) < 3:
+        raise MeasureError("too few distinct charges for a straight-line fit")
+    corrected = output - np.array([pedestal[name] for name in sample_set.tolist()])
+    slope, offset = np.polyfit(charge, corrected, 1)
     if slope == 0:
         raise MeasureError("the fitted gain is zero")
-    residual = output - design @ solution
+    residual = corrected - (slope * charge + offset)
     full_scale = abs(slope) * full_scale_charge
-    return 100 * residual / full_scale, slope
+    return 100 * residual / full_scale, slope, pedestal
 
 
 def linearity_figures(path, full_scale_charge=3e-12, reference=0.8, top=(1.9, 2.5)):
@@ -83,13 +99,16 @@ def linearity_figures(path, full_scale_charge=3e-12, reference=0.8, top=(1.9, 2.
     charge = column(table, "charge", path)
     output = column(table, "cds", path)
     sample_set = column(table, "set", path)
-    deviation, slope = nonlinearity(charge, output, sample_set, full_scale_charge)
+    deviation, slope, pedestal = nonlinearity(charge, output, sample_set, full_scale_charge)
     level = reference + output
     upper = (level >= top[0]) & (level <= top[1])
+    if not upper.any():
+        raise MeasureError(f"{path}: no point reaches {top[0]:g} to {top[1]:g} V")
     return {
         "nonlinearity_pct": float(np.max(np.abs(deviation))),
-        "top_deviation_pct": float(np.max(np.abs(deviation[upper]))) if upper.any() else float("nan"),
+        "top_deviation_pct": float(np.max(np.abs(deviation[upper]))),
         "gain_v_per_pc": float(slope * 1e-12),
+        "set_pedestal_mv": float(1000 * max(pedestal.values(), key=abs)),
     }
 
 

@@ -53,14 +53,23 @@ def test_command_line_exits_non_zero_on_bad_input(tmp_path, capsys):
 # Linearity
 # ----------------------------------------------------------------------------
 
-def charges():
-    return np.linspace(0, 3e-12, 7)
+# The bench's frame order: sets alternate, the charges are shuffled and each set has a zero frame.
+FRAME_CHARGE = np.array([1.5, 0.5, 3.0, 0.0, 0.0, 2.5, 2.0, 1.0]) * 1e-12
+FRAME_SET    = np.arange(8) % 2
+
+
+def linearity_file(tmp_path, output, charge=FRAME_CHARGE, sample_set=FRAME_SET):
+    rows = [[q, k, v] for q, k, v in zip(charge, sample_set, output)]
+    return write(tmp_path / "linearity.txt", ["charge", "set", "cds"], rows)
+
+
+def bow(charge, size):
+    return size * 4 * (charge / 3e-12) * (1 - charge / 3e-12)
 
 
 def test_straight_line_has_no_nonlinearity(tmp_path):
-    charge = charges()
-    rows = [[q, k % 2, 0.5e12 * q + 0.002] for k, q in enumerate(charge)]
-    found = measure.linearity_figures(write(tmp_path / "l.txt", ["charge", "set", "cds"], rows))
+    output = 0.5e12 * FRAME_CHARGE + 0.002
+    found = measure.linearity_figures(linearity_file(tmp_path, output))
     assert found["nonlinearity_pct"] < 1e-9
     assert found["gain_v_per_pc"] == pytest.approx(0.5)
 
@@ -68,38 +77,83 @@ def test_straight_line_has_no_nonlinearity(tmp_path):
 def test_known_bow_is_found_at_its_size():
     # A parabola through the ends deviates from its best line by a known share of full scale.
     charge = np.linspace(0, 3e-12, 301)
-    output = 0.5e12 * charge + 0.003 * (charge / 3e-12) * (1 - charge / 3e-12) * 4
-    deviation, slope = measure.nonlinearity(charge, output, np.zeros_like(charge), 3e-12)
+    output = 0.5e12 * charge + bow(charge, 0.003)
+    sample_set = np.zeros_like(charge)
+    sample_set[1::2] = 1
+    charge = np.append(charge, 0.0)
+    output = np.append(output, 0.0)
+    sample_set = np.append(sample_set, 1)
+    deviation, slope, _ = measure.nonlinearity(charge, output, sample_set, 3e-12)
     # the least-squares line of x(1-x) on [0, 1] is 1/6, which leaves -1/6 at the ends, times 0.012 V
     assert np.max(np.abs(deviation)) == pytest.approx(100 * 0.012 / 6 / (3e-12 * slope), rel=0.02)
 
 
-def test_pedestal_between_sets_is_not_nonlinearity():
-    charge = charges()
-    sample_set = np.arange(7) % 2
-    output = 0.5e12 * charge + 0.004 * sample_set
-    deviation, _ = measure.nonlinearity(charge, output, sample_set, 3e-12)
-    assert np.max(np.abs(deviation)) < 1e-9
+def bowed_sets(size, pedestal):
+    # A carries 0, 1, 2 and 3 pC and B 0, 0.5, 1.5 and 2.5 pC, interleaved.
+    charge = np.array([0.0, 0.0, 1.0, 0.5, 2.0, 1.5, 3.0, 2.5]) * 1e-12
+    sample_set = np.arange(8) % 2
+    output = 0.5e12 * charge + bow(charge, size) + pedestal * sample_set
+    return charge, output, sample_set
+
+
+def test_bow_between_interleaved_sets_is_not_absorbed_in_either_order():
+    # Over x = 0, 0, 1/6, 1/3, 1/2, 2/3, 5/6, 1 the best line of 4 x (1 - x) is 10/41 x + 140/369,
+    # which misses x = 1 by 230/369. With 2 mV of bow the fitted full scale is 1.5 + 0.002 * 10/41 V.
+    expected = 100 * 0.002 * 230 / 369 / (1.5 + 0.002 * 10 / 41)
+    charge, output, sample_set = bowed_sets(0.002, 0.004)
+    for order in (slice(None), slice(None, None, -1)):
+        for labels in (sample_set, 1 - sample_set):
+            deviation, _, pedestal = measure.nonlinearity(charge[order], output[order], labels[order], 3e-12)
+            assert np.max(np.abs(deviation)) == pytest.approx(expected, rel=0.01)
+            assert abs(max(pedestal.values(), key=abs)) == pytest.approx(0.004, rel=1e-6)
+
+
+def test_pedestal_between_sets_is_not_nonlinearity(tmp_path):
+    output = 0.5e12 * FRAME_CHARGE + 0.004 * FRAME_SET
+    found = measure.linearity_figures(linearity_file(tmp_path, output))
+    assert found["nonlinearity_pct"] < 1e-9
+    assert found["set_pedestal_mv"] == pytest.approx(4.0)
+
+
+def test_set_without_zero_frame_fails():
+    charge = FRAME_CHARGE.copy()
+    charge[4] = 0.25e-12
+    with pytest.raises(measure.MeasureError, match="no zero-charge frame"):
+        measure.nonlinearity(charge, 0.5e12 * charge, FRAME_SET, 3e-12)
+
+
+def test_single_set_fails():
+    with pytest.raises(measure.MeasureError, match="both sample sets"):
+        measure.nonlinearity(FRAME_CHARGE, 0.5e12 * FRAME_CHARGE, np.zeros(8), 3e-12)
 
 
 def test_single_bad_point_is_caught_in_either_set():
-    for bad in (2, 3):
-        charge = charges()
-        sample_set = np.arange(7) % 2
-        output = 0.5e12 * charge
+    for bad in (2, 5):
+        output = 0.5e12 * FRAME_CHARGE
         output[bad] += 0.006
-        deviation, _ = measure.nonlinearity(charge, output, sample_set, 3e-12)
+        deviation, _, _ = measure.nonlinearity(FRAME_CHARGE, output, FRAME_SET, 3e-12)
         assert np.argmax(np.abs(deviation)) == bad
         assert 0.1 < np.max(np.abs(deviation)) < 0.4
 
 
 def test_top_deviation_only_counts_the_top_of_the_range(tmp_path):
-    charge = charges()
-    output = 0.5e12 * charge
+    output = 0.5e12 * FRAME_CHARGE
     output[1] += 0.006
-    rows = [[q, 0, v] for q, v in zip(charge, output)]
-    found = measure.linearity_figures(write(tmp_path / "l.txt", ["charge", "set", "cds"], rows))
+    found = measure.linearity_figures(linearity_file(tmp_path, output))
     assert found["top_deviation_pct"] < found["nonlinearity_pct"]
+
+
+def test_range_without_top_points_fails(tmp_path):
+    output = 0.2e12 * FRAME_CHARGE
+    with pytest.raises(measure.MeasureError, match="no point reaches"):
+        measure.linearity_figures(linearity_file(tmp_path, output))
+
+
+def test_garbled_linearity_file_fails(tmp_path, capsys):
+    path = tmp_path / "linearity.txt"
+    path.write_text("charge set cds\n0 0 0.001\n0 1 nan\n")
+    assert measure.main(["linearity", str(path)]) == 2
+    assert "not finite" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
