@@ -44,7 +44,7 @@ aseq_out [d_int_reset_n d_filt_reset_n d_cf_sel3 d_cf_sel2 d_cf_sel1 d_cf_sel0 d
 +  L_FOL_SEL_B L_FOL_BUS L_CAP_BUS_A L_CAP_BUS_B L_PLATE_TEST L_PLATE_REF_N] pin_output
 
 .model pin_input  adc_bridge (in_low=0.3 in_high=0.7)
-.model pin_output dac_bridge (out_low=0 out_high=1.2 t_rise=1n t_fall=1n)
+.model pin_output dac_bridge (out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 .model sequencer_model d_cosim (simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"])
 
 * ----------------------------------------------------------------------------
