@@ -28,7 +28,8 @@ rline     LINE IN 1k
 
 * The integrator has no DC path while out of reset. A 1 GH choke closes it for the operating
 * point without noise of its own, and its resonance with the feedback cap (near 14 Hz) lies
-* where the CDS weight is below 1e-5.
+* where the CDS weight is below 1e-5. The noise figure carries it, and the run is repeated
+* with 1 PH, whose resonance lies far below the sweep, to print the choke's share.
 ldc       IN INT_OUT 1e9
 
 * ----------------------------------------------------------------------------
@@ -67,6 +68,12 @@ setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
 setplot noise2
 print all > noise_totals.txt
+
+* Reference with the choke's resonance below the sweep
+alter ldc 1e15
+noise v(xcore.xbank.cap_a_aft) iinput dec 40 1 1g 1
+setplot noise3
+wrdata noise_choke_reference.txt onoise_spectrum inoise_spectrum
 rusage time
 .endc
 .end

@@ -157,6 +157,21 @@ def noise_figures(path, interval, reference_frequency, readout_capacitance, temp
     }
 
 
+def choke_share(path, reference_path, interval):
+    """Share in % of the CDS variance that a DC choke adds, against the same path with a far larger one."""
+    variances = []
+    for name in (path, reference_path):
+        table = read_table(name)
+        frequency = column(table, "frequency", name)
+        if np.any(np.diff(frequency) <= 0):
+            raise MeasureError(f"{name}: frequency is not rising")
+        variances.append(cds_variance(frequency, column(table, "onoise_spectrum", name), interval))
+    with_choke, reference = variances
+    if with_choke <= 0 or reference <= 0:
+        raise MeasureError(f"{path}: the CDS variance is not positive")
+    return 100 * abs(with_choke - reference) / with_choke
+
+
 def resistor_noise(path, instance):
     """Total output noise of the rppd bodies under one instance, from ngspice's noise summary."""
     path = pathlib.Path(path)
@@ -251,6 +266,7 @@ def main(arguments=None):
     noisy.add_argument("--temperature", type=float, default=27.0)
     noisy.add_argument("--totals", help="noise summary that must show the filter resistors")
     noisy.add_argument("--resistors", default="xfilter")
+    noisy.add_argument("--choke-reference", help="the same spectrum with a choke whose resonance lies below the sweep")
     loops = commands.add_parser("stability")
     loops.add_argument("folder")
     options = parser.parse_args(arguments)
@@ -265,6 +281,9 @@ def main(arguments=None):
             if options.totals:
                 total, count = resistor_noise(options.totals, options.resistors)
                 lines.append(f"filter_resistor_noise_uv = {total * 1e6:.6g}  ({count} rppd bodies)")
+            if options.choke_reference:
+                share = choke_share(options.path, options.choke_reference, options.interval)
+                lines.append(f"choke_share_pct = {share:.6g}  (1 GH DC choke across the feedback, of the CDS variance)")
         else:
             lines = [f"{name} = {value:.6g}  ({case})" for name, value, case in stability_figures(options.folder)]
     except MeasureError as error:

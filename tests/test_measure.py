@@ -208,6 +208,26 @@ def test_readout_term_is_ktc_of_both_lines(tmp_path):
     assert found["readout_e"] == pytest.approx(volts * 133e-15 / measure.ELECTRON, rel=1e-3)
 
 
+def test_choke_share_is_the_added_variance_in_either_order(tmp_path):
+    frequency = np.logspace(0, 7, 2001)
+    flat = 1e-9 * np.ones_like(frequency)
+    raised = flat * np.sqrt(np.where(frequency < 1e3, 3.0, 1.0))
+    plain = write(tmp_path / "plain.txt", ["frequency", "onoise_spectrum"], np.column_stack([frequency, flat]))
+    bumped = write(tmp_path / "bumped.txt", ["frequency", "onoise_spectrum"], np.column_stack([frequency, raised]))
+    # Doubling the density squared below 1 kHz adds the CDS weight's share of that band.
+    added = 2 * measure.cds_variance(frequency[frequency <= 1e3], flat[frequency <= 1e3], 20e-6)
+    total = measure.cds_variance(frequency, raised, 20e-6)
+    assert measure.choke_share(bumped, plain, 20e-6) == pytest.approx(100 * added / total, rel=0.02)
+    assert measure.choke_share(plain, bumped, 20e-6) == pytest.approx(100 * added / measure.cds_variance(frequency, flat, 20e-6), rel=0.02)
+    assert measure.choke_share(plain, plain, 20e-6) == 0
+
+
+def test_choke_share_needs_its_reference(tmp_path):
+    path = noise_file(tmp_path, 1e-9)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.choke_share(path, tmp_path / "absent.txt", 20e-6)
+
+
 def test_short_sweep_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="100 / CDS"):
         measure.noise_figures(noise_file(tmp_path, 1e-9, 133e-15, 1e6), 20e-6, 1e3, 15e-12, 27.0)
