@@ -9,6 +9,12 @@
 .include channel_frames.inc
 .include channel_static.inc
 
+* ----------------------------------------------------------------------------
+* Frame timing
+* ----------------------------------------------------------------------------
+
+* The plan's transient timing: BW = 0, a 5 us CDS interval and the before sample 2 us after
+* IRST falls, over five tau_total at 2 pF and BW = 0 at slow_cold.
 .param t0=0.5u tf=8.5u
 .param t_sbef=3u t_saft=3.1u t_read=1.2u t_charge=3.6u t_cds=5u
 .param cf_code=15 bw_code=0 test_code=0 vtest_step=0
@@ -17,19 +23,21 @@
 * Pixel charge
 * ----------------------------------------------------------------------------
 
-* Frames 0 to 6 carry 0 to 3 pC in steps of 0.5 pC, on A and B in turn
+* Frames 0 to 7 run on A and B in turn and carry 1.5, 0.5, 3, 0, 0, 2.5, 2 and 1 pC. The order
+* is shuffled so that what a set keeps of its previous frame is no straight line in the
+* charge, and each set has a zero frame for its pedestal.
 vpixel PIXEL 0 PWL(0 0
++ {t0+0*tf+t_charge} 0 {t0+0*tf+t_charge+0.2u} -1.5 {t0+1*tf+0.2u} -1.5 {t0+1*tf+0.4u} 0
 + {t0+1*tf+t_charge} 0 {t0+1*tf+t_charge+0.2u} -0.5 {t0+2*tf+0.2u} -0.5 {t0+2*tf+0.4u} 0
-+ {t0+2*tf+t_charge} 0 {t0+2*tf+t_charge+0.2u} -1 {t0+3*tf+0.2u} -1 {t0+3*tf+0.4u} 0
-+ {t0+3*tf+t_charge} 0 {t0+3*tf+t_charge+0.2u} -1.5 {t0+4*tf+0.2u} -1.5 {t0+4*tf+0.4u} 0
-+ {t0+4*tf+t_charge} 0 {t0+4*tf+t_charge+0.2u} -2 {t0+5*tf+0.2u} -2 {t0+5*tf+0.4u} 0
++ {t0+2*tf+t_charge} 0 {t0+2*tf+t_charge+0.2u} -3 {t0+3*tf+0.2u} -3 {t0+3*tf+0.4u} 0
 + {t0+5*tf+t_charge} 0 {t0+5*tf+t_charge+0.2u} -2.5 {t0+6*tf+0.2u} -2.5 {t0+6*tf+0.4u} 0
-+ {t0+6*tf+t_charge} 0 {t0+6*tf+t_charge+0.2u} -3 {t0+7*tf+0.2u} -3 {t0+7*tf+0.4u} 0)
++ {t0+6*tf+t_charge} 0 {t0+6*tf+t_charge+0.2u} -2 {t0+7*tf+0.2u} -2 {t0+7*tf+0.4u} 0
++ {t0+7*tf+t_charge} 0 {t0+7*tf+t_charge+0.2u} -1 {t0+8*tf+0.2u} -1 {t0+8*tf+0.4u} 0)
 
 .control
 set num_threads=1
 save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b)
-tran 1n 61.6u
+tran 1n 70.1u
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------
@@ -58,15 +66,19 @@ meas tran read5 find cds at=$&at5
 meas tran end6 when v(xdut.cap_bus_a)=1.5 fall=4
 let at6 = end6 - 3n
 meas tran read6 find cds at=$&at6
+meas tran end7 when v(xdut.cap_bus_b)=1.5 fall=5
+let at7 = end7 - 3n
+meas tran read7 find cds at=$&at7
 
 echo "charge set cds" > linearity.txt
-echo "0 0 $&read0" >> linearity.txt
+echo "1.5e-12 0 $&read0" >> linearity.txt
 echo "5e-13 1 $&read1" >> linearity.txt
-echo "1e-12 0 $&read2" >> linearity.txt
-echo "1.5e-12 1 $&read3" >> linearity.txt
-echo "2e-12 0 $&read4" >> linearity.txt
+echo "3e-12 0 $&read2" >> linearity.txt
+echo "0 1 $&read3" >> linearity.txt
+echo "0 0 $&read4" >> linearity.txt
 echo "2.5e-12 1 $&read5" >> linearity.txt
-echo "3e-12 0 $&read6" >> linearity.txt
+echo "2e-12 0 $&read6" >> linearity.txt
+echo "1e-12 1 $&read7" >> linearity.txt
 rusage time
 .endc
 .end

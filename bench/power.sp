@@ -9,6 +9,7 @@
 .include channel_frames.inc
 .include channel_static.inc
 
+* The frame of the chain bench, from the first IRST rise to the next
 .param t0=0.5u tf=8.5u
 .param t_sbef=3u t_saft=3.1u t_read=1.2u t_charge=3.6u t_cds=5u
 .param cf_code=15 bw_code=0 test_code=0 vtest_step=0
@@ -32,12 +33,16 @@ let logic = v(DVDD) * (-i(vdvdd_ripple))
 meas tran supply_w avg supply from=0.5u to=9u
 meas tran analog_w avg analog from=0.5u to=9u
 meas tran logic_w avg logic from=0.5u to=9u
-let power = 1000 * supply_w
+let supply_mw = 1000 * supply_w
 let avdd_mw = 1000 * analog_w
 let dvdd_mw = 1000 * logic_w
-echo "power_mw = $&power"
+echo "supply_power_mw = $&supply_mw"
 echo "avdd_power_mw = $&avdd_mw"
 echo "dvdd_power_mw = $&dvdd_mw"
+
+* The sequencer's model draws nothing, so its power is an estimate from its synthesised
+* netlist, which the post script adds to this supply power to make power_mw.
+echo "supply_w $&supply_w" > power.txt
 rusage time
 .endc
 .end

@@ -70,7 +70,8 @@ vvtest    VTEST_SRC   0 PWL(0 {0.8+0.08889}
 
 .control
 set num_threads=1
-save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b) v(SAFT) v(IRST) v(VTEST) v(VREF) v(xdut.int_out)
+save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b) v(SAFT) v(VTEST) v(VREF) v(xdut.int_out)
++ v(xdut.xcore.xbank.cap_a_aft) v(xdut.xcore.xbank.cap_b_aft)
 tran 1n 51.6u
 let cds = v(busp) - v(busn)
 let test_step = v(VTEST) - v(VREF)
@@ -79,6 +80,8 @@ let test_step = v(VTEST) - v(VREF)
 * Gain and residue of each code
 * ----------------------------------------------------------------------------
 
+* The residue is the after cap's shortfall against the integrator output at SAFT fall.
+
 meas tran step_time0 when v(SAFT)=0.6 rise=1
 let before_step0 = step_time0 - 10n
 meas tran step0 find test_step at=$&before_step0
@@ -86,12 +89,10 @@ meas tran end0 when v(xdut.cap_bus_a)=1.5 fall=1
 let at0 = end0 - 3n
 meas tran read0 find cds at=$&at0
 meas tran sample_time0 when v(SAFT)=0.6 fall=1
-meas tran reset_time0 when v(IRST)=0.6 rise=2
-let before_reset0 = reset_time0 - 5n
-meas tran held0 find v(xdut.int_out) at=$&sample_time0
-meas tran late0 find v(xdut.int_out) at=$&before_reset0
+meas tran held0 find v(xdut.xcore.xbank.cap_a_aft) at=$&sample_time0
+meas tran source0 find v(xdut.int_out) at=$&sample_time0
 let error0 = 100 * (read0 / step0 / 11.250000 - 1)
-let residue0 = 1000 * (late0 - held0)
+let residue0 = 1000 * (held0 - source0)
 echo "gain_error_pct = $&error0  (code 1)"
 echo "residue_mv = $&residue0  (code 1)"
 
@@ -102,12 +103,10 @@ meas tran end1 when v(xdut.cap_bus_b)=1.5 fall=2
 let at1 = end1 - 3n
 meas tran read1 find cds at=$&at1
 meas tran sample_time1 when v(SAFT)=0.6 fall=2
-meas tran reset_time1 when v(IRST)=0.6 rise=3
-let before_reset1 = reset_time1 - 5n
-meas tran held1 find v(xdut.int_out) at=$&sample_time1
-meas tran late1 find v(xdut.int_out) at=$&before_reset1
+meas tran held1 find v(xdut.xcore.xbank.cap_b_aft) at=$&sample_time1
+meas tran source1 find v(xdut.int_out) at=$&sample_time1
 let error1 = 100 * (read1 / step1 / 5.625000 - 1)
-let residue1 = 1000 * (late1 - held1)
+let residue1 = 1000 * (held1 - source1)
 echo "gain_error_pct = $&error1  (code 2)"
 echo "residue_mv = $&residue1  (code 2)"
 
@@ -118,12 +117,10 @@ meas tran end2 when v(xdut.cap_bus_a)=1.5 fall=2
 let at2 = end2 - 3n
 meas tran read2 find cds at=$&at2
 meas tran sample_time2 when v(SAFT)=0.6 fall=3
-meas tran reset_time2 when v(IRST)=0.6 rise=4
-let before_reset2 = reset_time2 - 5n
-meas tran held2 find v(xdut.int_out) at=$&sample_time2
-meas tran late2 find v(xdut.int_out) at=$&before_reset2
+meas tran held2 find v(xdut.xcore.xbank.cap_a_aft) at=$&sample_time2
+meas tran source2 find v(xdut.int_out) at=$&sample_time2
 let error2 = 100 * (read2 / step2 / 2.812500 - 1)
-let residue2 = 1000 * (late2 - held2)
+let residue2 = 1000 * (held2 - source2)
 echo "gain_error_pct = $&error2  (code 4)"
 echo "residue_mv = $&residue2  (code 4)"
 
@@ -134,12 +131,10 @@ meas tran end3 when v(xdut.cap_bus_b)=1.5 fall=3
 let at3 = end3 - 3n
 meas tran read3 find cds at=$&at3
 meas tran sample_time3 when v(SAFT)=0.6 fall=4
-meas tran reset_time3 when v(IRST)=0.6 rise=5
-let before_reset3 = reset_time3 - 5n
-meas tran held3 find v(xdut.int_out) at=$&sample_time3
-meas tran late3 find v(xdut.int_out) at=$&before_reset3
+meas tran held3 find v(xdut.xcore.xbank.cap_b_aft) at=$&sample_time3
+meas tran source3 find v(xdut.int_out) at=$&sample_time3
 let error3 = 100 * (read3 / step3 / 1.406250 - 1)
-let residue3 = 1000 * (late3 - held3)
+let residue3 = 1000 * (held3 - source3)
 echo "gain_error_pct = $&error3  (code 8)"
 echo "residue_mv = $&residue3  (code 8)"
 
@@ -150,12 +145,10 @@ meas tran end4 when v(xdut.cap_bus_a)=1.5 fall=3
 let at4 = end4 - 3n
 meas tran read4 find cds at=$&at4
 meas tran sample_time4 when v(SAFT)=0.6 fall=5
-meas tran reset_time4 when v(IRST)=0.6 rise=6
-let before_reset4 = reset_time4 - 5n
-meas tran held4 find v(xdut.int_out) at=$&sample_time4
-meas tran late4 find v(xdut.int_out) at=$&before_reset4
+meas tran held4 find v(xdut.xcore.xbank.cap_a_aft) at=$&sample_time4
+meas tran source4 find v(xdut.int_out) at=$&sample_time4
 let error4 = 100 * (read4 / step4 / 0.750000 - 1)
-let residue4 = 1000 * (late4 - held4)
+let residue4 = 1000 * (held4 - source4)
 echo "gain_error_pct = $&error4  (code 15)"
 echo "residue_mv = $&residue4  (code 15)"
 
