@@ -109,23 +109,39 @@ def settle_figures(path, start, read, band=1e-3):
 # Linearity
 # ----------------------------------------------------------------------------
 
-def nonlinearity(charge, output, sample_set, full_scale_charge):
-    """Worst deviation from the best straight line, in % of the full-scale output.
-
-    The line has one slope and one offset for each sample set, so the A-to-B pedestal, which is a
-    separate figure, does not count as nonlinearity."""
-    charge, output, sample_set = map(np.asarray, (charge, output, sample_set))
+def set_pedestals(charge, output, sample_set):
+    """Mean zero-charge output of each set less that of the first set."""
     sets = sorted(set(sample_set.tolist()))
-    if len(charge) < len(sets) + 2:
-        raise MeasureError("too few points for a straight-line fit")
-    design = np.column_stack([charge] + [(sample_set == name).astype(float) for name in sets])
-    solution, *_ = np.linalg.lstsq(design, output, rcond=None)
-    slope = solution[0]
+    if len(sets) < 2:
+        raise MeasureError("points of both sample sets are needed")
+    zero = np.abs(charge) <= 1e-18
+    level = {}
+    for name in sets:
+        mask = zero & (sample_set == name)
+        if not mask.any():
+            raise MeasureError(f"set {name:g} has no zero-charge frame to measure its pedestal")
+        level[name] = float(np.mean(output[mask]))
+    return {name: level[name] - level[sets[0]] for name in sets}
+
+
+def nonlinearity(charge, output, sample_set, full_scale_charge):
+    """Worst deviation from one straight line through every point, in % of the full-scale output.
+
+    Each set's pedestal, taken from its own zero-charge frames, comes off first. A free offset for
+    each set would absorb part of a bow, since the sets hold different charges."""
+    charge, output, sample_set = (np.asarray(value, dtype=float) for value in (charge, output, sample_set))
+    if not len(charge) == len(output) == len(sample_set):
+        raise MeasureError("charge, output and set differ in length")
+    pedestal = set_pedestals(charge, output, sample_set)
+    if len(set(charge.tolist())) < 3:
+        raise MeasureError("too few distinct charges for a straight-line fit")
+    corrected = output - np.array([pedestal[name] for name in sample_set.tolist()])
+    slope, offset = np.polyfit(charge, corrected, 1)
     if slope == 0:
         raise MeasureError("the fitted gain is zero")
-    residual = output - design @ solution
+    residual = corrected - (slope * charge + offset)
     full_scale = abs(slope) * full_scale_charge
-    return 100 * residual / full_scale, slope
+    return 100 * residual / full_scale, slope, pedestal
 
 
 def linearity_figures(path, full_scale_charge=3e-12, reference=0.8, top=(1.9, 2.5)):
@@ -133,13 +149,16 @@ def linearity_figures(path, full_scale_charge=3e-12, reference=0.8, top=(1.9, 2.
     charge = column(table, "charge", path)
     output = column(table, "cds", path)
     sample_set = column(table, "set", path)
-    deviation, slope = nonlinearity(charge, output, sample_set, full_scale_charge)
+    deviation, slope, pedestal = nonlinearity(charge, output, sample_set, full_scale_charge)
     level = reference + output
     upper = (level >= top[0]) & (level <= top[1])
+    if not upper.any():
+        raise MeasureError(f"{path}: no point reaches {top[0]:g} to {top[1]:g} V")
     return {
         "nonlinearity_pct": float(np.max(np.abs(deviation))),
-        "top_deviation_pct": float(np.max(np.abs(deviation[upper]))) if upper.any() else float("nan"),
+        "top_deviation_pct": float(np.max(np.abs(deviation[upper]))),
         "gain_v_per_pc": float(slope * 1e-12),
+        "set_pedestal_mv": float(1000 * max(pedestal.values(), key=abs)),
     }
 
 
@@ -186,6 +205,21 @@ def noise_figures(path, interval, reference_frequency, readout_capacitance, temp
         "readout_e": electrons(readout),
         "charge_gain_v_per_pc": charge_gain * 1e-12,
     }
+
+
+def choke_share(path, reference_path, interval):
+    """Share in % of the CDS variance that a DC choke adds, against the same path with a far larger one."""
+    variances = []
+    for name in (path, reference_path):
+        table = read_table(name)
+        frequency = column(table, "frequency", name)
+        if np.any(np.diff(frequency) <= 0):
+            raise MeasureError(f"{name}: frequency is not rising")
+        variances.append(cds_variance(frequency, column(table, "onoise_spectrum", name), interval))
+    with_choke, reference = variances
+    if with_choke <= 0 or reference <= 0:
+        raise MeasureError(f"{path}: the CDS variance is not positive")
+    return 100 * abs(with_choke - reference) / with_choke
 
 
 def resistor_noise(path, instance):
@@ -282,6 +316,7 @@ def main(arguments=None):
     noisy.add_argument("--temperature", type=float, default=27.0)
     noisy.add_argument("--totals", help="noise summary that must show the filter resistors")
     noisy.add_argument("--resistors", default="xfilter")
+    noisy.add_argument("--choke-reference", help="the same spectrum with a choke whose resonance lies below the sweep")
     settling = commands.add_parser("settle")
     settling.add_argument("path")
     settling.add_argument("--start", type=float, required=True, help="slot start, s")
@@ -300,6 +335,9 @@ def main(arguments=None):
             if options.totals:
                 total, count = resistor_noise(options.totals, options.resistors)
                 lines.append(f"filter_resistor_noise_uv = {total * 1e6:.6g}  ({count} rppd bodies)")
+            if options.choke_reference:
+                share = choke_share(options.path, options.choke_reference, options.interval)
+                lines.append(f"choke_share_pct = {share:.6g}  (1 GH DC choke across the feedback, of the CDS variance)")
         elif options.command == "settle":
             found = settle_figures(options.path, options.start, options.read)
             lines = [f"{name} = {value:.6g}  ({case})" for name, value, case in found]
