@@ -30,11 +30,21 @@ build/netlist/%.spice: schematic/%.sch
 
 # The wrapper goes first, so its timescale sets the simulation's precision.
 
-rtl: build/sequencer.vvp
+rtl: build/sequencer.vvp build/ripple_controls.inc build/netlist/channel_driven.spice
 
 build/sequencer.vvp: bench/sequencer_clock.sv rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s sequencer_clock $^
+
+# The ripple bench replays the sequencer's outputs into a channel without the co-simulation.
+build/ripple_controls.inc: bench/ripple_controls.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o build/ripple_controls.vvp -s ripple_controls $^
+	vvp -n build/ripple_controls.vvp +out=$@
+	@test -s $@ || { echo "ripple_controls wrote no record" >&2; exit 1; }
+
+build/netlist/channel_driven.spice: netlist/channel.spice bench/channel_driven.py
+	$(PYTHON) bench/channel_driven.py $< $@
 
 # ----------------------------------------------------------------------------
 # Simulation and checks

@@ -4,99 +4,195 @@
 
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
-.include ../netlist/channel.spice
-.include channel_bench.inc
-.include channel_frames.inc
+.include ../build/netlist/channel_driven.spice
+.include ../build/ripple_controls.inc
 
-* The frame is 82.25 ripple periods, so each frame meets the ripple a quarter period later, and
-* the CDS interval of 50.5 periods puts the two samples on opposite ripple levels. Settling of the
-* before sample is the same with and without ripple, so a short wait serves here.
-.param t0=0.5u tf=8.225u
-.param t_sbef=2.5u t_saft=2.6u t_read=1.2u t_charge=3u t_cds=5.05u
-.param cf_code=1 bw_code=0 test_code=0 vtest_step=0
+* The 21 buffer inputs replay the sequencer's own outputs for these frames, recorded from
+* rtl/sequencer.sv by ripple_controls.sv, so the transient needs no 1 ns step limit. The
+* buffers and shifters are the channel's own, on the rippled supplies.
 
-vpixel PIXEL 0 0
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+vavdd     AVDD_SRC 0 {vdd}
+ravdd     AVDD_SRC AVDD_DEC 0.5
+cavdd     AVDD_DEC 0 100n
+vdvdd     DVDD_SRC 0 {dvdd}
+rdvdd     DVDD_SRC DVDD_DEC 0.5
+cdvdd     DVDD_DEC 0 100n
+
+* Package and bond wire, with each ripple source on the chip side of its decoupling
+bavdd_ripple AVDD_PIN AVDD_DEC V = v(SQUARE) * v(AVDD_WINDOW)
+bdvdd_ripple DVDD_PIN DVDD_DEC V = v(SQUARE) * v(DVDD_WINDOW)
+bvss_ripple  VSS_PIN  0        V = v(SQUARE) * v(VSS_WINDOW)
+rpin_avdd AVDD_PIN AVDD 0.5
+rpin_dvdd DVDD_PIN DVDD 0.5
+rpin_vss  VSS_PIN  VSS  0.5
+
+vvref     VREF_SRC 0 0.8
+rvref     VREF_SRC VREF_DEC 500
+cvref     VREF_DEC 0 100n
+vref_pin  VREF_DEC VREF 0
+
+vvpre     VPRE_SRC 0 0.8
+rvpre     VPRE_SRC VPRE_DEC 500
+cvpre     VPRE_DEC 0 100n
+vpre_pin  VPRE_DEC VPRE 0
+
 vvtest    VTEST_SRC 0 0.8
-vcf3      CF3_SRC   0 0
-vcf2      CF2_SRC   0 0
-vcf1      CF1_SRC   0 0
-vcf0      CF0_SRC   0 {dvdd}
+rvtest    VTEST_SRC VTEST_DEC 50
+cvtest    VTEST_DEC 0 10n
+vtest_pin VTEST_DEC VTEST 0
 
 * ----------------------------------------------------------------------------
 * Ripple
 * ----------------------------------------------------------------------------
 
-* Frames 0 and 1 are references on A and B, frames 2 to 5 carry AVDD ripple and frames 7 to 10
-* DVDD ripple. Each window starts after the previous frame's read and ends after its own last read.
-* Frame 6 is not judged, since the AVDD window closes during it and the ripple's 10 mV mean leaves
-* with it.
-* The square runs from 0 to 20 mV and the windows open and close while it is low, so switching
-* a window steps no supply.
-vsquare   SQUARE    0 PULSE(0 0.02 0 2n 2n 48n 100n)
-rsquare   SQUARE    0 1meg
-vavdd_gate AVDD_GATE 0 PWL(0 0 18.575u 0 18.577u 1 51.475u 1 51.477u 0)
-vdvdd_gate DVDD_GATE 0 PWL(0 0 59.675u 0 59.677u 1 92.675u 1 92.677u 0)
-ravdd_gate AVDD_GATE 0 1meg
-rdvdd_gate DVDD_GATE 0 1meg
-bavdd_ripple AVDD_PIN AVDD_DEC V = v(SQUARE) * v(AVDD_GATE)
-bdvdd_ripple DVDD_PIN DVDD_DEC V = v(SQUARE) * v(DVDD_GATE)
+* A zero-mean 20 mV square. Each window opens after the read in the slot of its supply's
+* opening frame, more than a frame before its first judged sample, and closes after its last
+* frame is read.
+.param window_delay=1.6u
+.param avdd_open={start2+window_delay}  avdd_close={start8+window_delay}
+.param dvdd_open={start8+window_delay}  dvdd_close={start14+window_delay}
+.param vss_open={start14+window_delay}  vss_close={start20+window_delay}
+
+vsquare     SQUARE      0 PULSE(-0.01 0.01 0 2n 2n 48n 100n)
+vavdd_window AVDD_WINDOW 0 PWL(0 0 {avdd_open} 0 {avdd_open+1n} 1 {avdd_close} 1 {avdd_close+1n} 0)
+vdvdd_window DVDD_WINDOW 0 PWL(0 0 {dvdd_open} 0 {dvdd_open+1n} 1 {dvdd_close} 1 {dvdd_close+1n} 0)
+vvss_window  VSS_WINDOW  0 PWL(0 0 {vss_open} 0 {vss_open+1n} 1 {vss_close} 1 {vss_close+1n} 0)
+
+* ----------------------------------------------------------------------------
+* Data line and bus
+* ----------------------------------------------------------------------------
+
+cline     LINE 0 30p
+rline     LINE IN 1k
+
+vbusn_pin  BUSN BUSN_LOAD 0
+vbusp_pin  BUSP BUSP_LOAD 0
+cbusn_idle BUSN_LOAD 0 3p
+cbusn_adc  BUSN_LOAD 0 2p
+cbusp_idle BUSP_LOAD 0 3p
+cbusp_adc  BUSP_LOAD 0 2p
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+
+xdut AVDD DVDD VSS IN VREF VPRE VTEST BUSN BUSP
++ L_INT_RESET_N L_FILT_RESET_N L_CF_SEL3 L_CF_SEL2 L_CF_SEL1 L_CF_SEL0
++ L_BW_BYPASS2 L_BW_BYPASS1 L_BW_BYPASS0 L_ACQ_A_BEF L_ACQ_A_AFT L_ACQ_B_BEF
++ L_ACQ_B_AFT L_FOL_RESET_N L_FOL_SEL_A L_FOL_SEL_B L_FOL_BUS L_CAP_BUS_A
++ L_CAP_BUS_B L_PLATE_TEST L_PLATE_REF_N channel_driven
+
+.tran 10n {stop}
 
 .control
 set num_threads=1
 save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b)
-tran 1n 92.575u
+run
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------
-* Shift of each case against the reference of its set
+* Reads
 * ----------------------------------------------------------------------------
 
-meas tran end0 when v(xdut.cap_bus_a)=1.5 fall=1
-let at0 = end0 - 3n
-meas tran read0 find cds at=$&at0
-meas tran end1 when v(xdut.cap_bus_b)=1.5 fall=2
-let at1 = end1 - 3n
-meas tran read1 find cds at=$&at1
-meas tran end2 when v(xdut.cap_bus_a)=1.5 fall=2
-let at2 = end2 - 3n
-meas tran read2 find cds at=$&at2
-let shift2 = 1000 * (read2 - read0)
-echo "shift_mv = $&shift2  (AVDD, frame 2, ripple at 180 deg of its period at frame start)"
-meas tran end3 when v(xdut.cap_bus_b)=1.5 fall=3
-let at3 = end3 - 3n
-meas tran read3 find cds at=$&at3
-let shift3 = 1000 * (read3 - read1)
-echo "shift_mv = $&shift3  (AVDD, frame 3, ripple at 270 deg of its period at frame start)"
-meas tran end4 when v(xdut.cap_bus_a)=1.5 fall=3
-let at4 = end4 - 3n
-meas tran read4 find cds at=$&at4
-let shift4 = 1000 * (read4 - read0)
-echo "shift_mv = $&shift4  (AVDD, frame 4, ripple at 0 deg of its period at frame start)"
-meas tran end5 when v(xdut.cap_bus_b)=1.5 fall=4
-let at5 = end5 - 3n
-meas tran read5 find cds at=$&at5
-let shift5 = 1000 * (read5 - read1)
-echo "shift_mv = $&shift5  (AVDD, frame 5, ripple at 90 deg of its period at frame start)"
-meas tran end7 when v(xdut.cap_bus_b)=1.5 fall=5
-let at7 = end7 - 3n
-meas tran read7 find cds at=$&at7
-let shift7 = 1000 * (read7 - read1)
-echo "shift_mv = $&shift7  (DVDD, frame 7, ripple at 270 deg of its period at frame start)"
-meas tran end8 when v(xdut.cap_bus_a)=1.5 fall=5
-let at8 = end8 - 3n
-meas tran read8 find cds at=$&at8
-let shift8 = 1000 * (read8 - read0)
-echo "shift_mv = $&shift8  (DVDD, frame 8, ripple at 0 deg of its period at frame start)"
-meas tran end9 when v(xdut.cap_bus_b)=1.5 fall=6
-let at9 = end9 - 3n
-meas tran read9 find cds at=$&at9
-let shift9 = 1000 * (read9 - read1)
-echo "shift_mv = $&shift9  (DVDD, frame 9, ripple at 90 deg of its period at frame start)"
-meas tran end10 when v(xdut.cap_bus_a)=1.5 fall=6
-let at10 = end10 - 3n
-meas tran read10 find cds at=$&at10
-let shift10 = 1000 * (read10 - read0)
-echo "shift_mv = $&shift10  (DVDD, frame 10, ripple at 180 deg of its period at frame start)"
+* Frame k acquires on A when k is even and is read in the slot of frame k + 1, 3 ns before
+* its capacitor leaves the bus.
+let read = vector(20)
+let k = 0
+while k < 20
+  let fall = floor(k / 2) + 1
+  if k - 2 * floor(k / 2) = 0
+    meas tran leave when v(xdut.cap_bus_a)=1.5 fall=$&fall
+  else
+    meas tran leave when v(xdut.cap_bus_b)=1.5 fall=$&fall
+  end
+  let at = leave - 3n
+  meas tran value find cds at=$&at
+  let read[k] = 1000 * value
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Shift against the reference of the same set
+* ----------------------------------------------------------------------------
+
+* Frames 0 and 1 carry no ripple. The same-level frame of each supply holds only the part that
+* does not flip with the ripple's sign, and each opposite-level frame adds its sampled part.
+let shift = vector(20)
+let k = 2
+while k < 20
+  let shift[k] = read[k] - read[k - 2 * floor(k / 2)]
+  let k = k + 1
+end
+
+let opening_avdd = shift[2]
+let rectified_avdd = shift[7]
+echo "opening_shift_mv = $&opening_avdd  (AVDD, window opened in this frame)"
+let case = shift[3]
+let sampled = case - rectified_avdd
+echo "shift_mv = $&case  (AVDD, before sample at 0 ns of the period, after at 50 ns)"
+echo "sampled_mv = $&sampled  (AVDD, 0 and 50 ns)"
+let case = shift[4]
+let sampled = case - rectified_avdd
+echo "shift_mv = $&case  (AVDD, 10 and 60 ns)"
+echo "sampled_mv = $&sampled  (AVDD, 10 and 60 ns)"
+let case = shift[5]
+let sampled = case - rectified_avdd
+echo "shift_mv = $&case  (AVDD, 20 and 70 ns)"
+echo "sampled_mv = $&sampled  (AVDD, 20 and 70 ns)"
+let case = shift[6]
+let sampled = case - rectified_avdd
+echo "shift_mv = $&case  (AVDD, 30 and 80 ns)"
+echo "sampled_mv = $&sampled  (AVDD, 30 and 80 ns)"
+echo "shift_mv = $&rectified_avdd  (AVDD, both samples at 40 ns)"
+echo "rectified_mv = $&rectified_avdd  (AVDD)"
+
+let opening_dvdd = shift[8]
+let rectified_dvdd = shift[13]
+echo "opening_shift_mv = $&opening_dvdd  (DVDD, window opened in this frame)"
+let case = shift[9]
+let sampled = case - rectified_dvdd
+echo "shift_mv = $&case  (DVDD, 0 and 50 ns)"
+echo "sampled_mv = $&sampled  (DVDD, 0 and 50 ns)"
+let case = shift[10]
+let sampled = case - rectified_dvdd
+echo "shift_mv = $&case  (DVDD, 10 and 60 ns)"
+echo "sampled_mv = $&sampled  (DVDD, 10 and 60 ns)"
+let case = shift[11]
+let sampled = case - rectified_dvdd
+echo "shift_mv = $&case  (DVDD, 20 and 70 ns)"
+echo "sampled_mv = $&sampled  (DVDD, 20 and 70 ns)"
+let case = shift[12]
+let sampled = case - rectified_dvdd
+echo "shift_mv = $&case  (DVDD, 30 and 80 ns)"
+echo "sampled_mv = $&sampled  (DVDD, 30 and 80 ns)"
+echo "shift_mv = $&rectified_dvdd  (DVDD, both samples at 40 ns)"
+echo "rectified_mv = $&rectified_dvdd  (DVDD)"
+
+let opening_vss = shift[14]
+let rectified_vss = shift[19]
+echo "opening_shift_mv = $&opening_vss  (VSS, window opened in this frame)"
+let case = shift[15]
+let sampled = case - rectified_vss
+echo "shift_mv = $&case  (VSS, 0 and 50 ns)"
+echo "sampled_mv = $&sampled  (VSS, 0 and 50 ns)"
+let case = shift[16]
+let sampled = case - rectified_vss
+echo "shift_mv = $&case  (VSS, 10 and 60 ns)"
+echo "sampled_mv = $&sampled  (VSS, 10 and 60 ns)"
+let case = shift[17]
+let sampled = case - rectified_vss
+echo "shift_mv = $&case  (VSS, 20 and 70 ns)"
+echo "sampled_mv = $&sampled  (VSS, 20 and 70 ns)"
+let case = shift[18]
+let sampled = case - rectified_vss
+echo "shift_mv = $&case  (VSS, 30 and 80 ns)"
+echo "sampled_mv = $&sampled  (VSS, 30 and 80 ns)"
+echo "shift_mv = $&rectified_vss  (VSS, both samples at 40 ns)"
+echo "rectified_mv = $&rectified_vss  (VSS)"
 rusage time
 .endc
 .end

@@ -43,10 +43,8 @@ vvref  VREF  0 0.8
 xamplifier AVDD 0 VREF AMP OUT IB_INT IB_CAS integrator_amplifier
 xbank      SUM OUT VREF SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 AVDD 0 feedback_bank
 xreset_n   SUM RST  OUT 0    sg13_hv_nmos w=2u l=0.45u ng=1
-xreset_p   SUM RSTB OUT AVDD sg13_hv_pmos w=4u l=0.45u ng=1
 xtest_cap  SUM PLATE cap_cmim w=31.57u l=31.57u
 xtest_rn   PLATE HIGH VREF 0    sg13_hv_nmos w=4u l=0.45u ng=1
-xtest_rp   PLATE LOW  VREF AVDD sg13_hv_pmos w=10u l=0.45u ng=1
 xtest_vn   PLATE LOW  VREF 0    sg13_hv_nmos w=4u l=0.45u ng=1
 xtest_vp   PLATE HIGH VREF AVDD sg13_hv_pmos w=10u l=0.45u ng=1
 

@@ -10,17 +10,17 @@ xamplifier AVDD VSS VREF IN OUT IB_INT IB_CAS integrator_amplifier
 xbank      IN OUT VREF SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 AVDD VSS feedback_bank
 
 * reset switch
-* Kept small because its channel charge lands on the summing node. About 1 kohm
-* against the 30 pF line is a 30 ns pole, well inside the 1 us reset.
-xreset_n   IN RST  OUT VSS  sg13_hv_nmos w=2u l=0.45u ng=1      ; 1 kohm at VREF, 2 fC injection
-xreset_p   IN RSTB OUT AVDD sg13_hv_pmos w=4u l=0.45u ng=1      ; balances the NMOS charge
+* An NMOS alone, because the summing node sits at VREF whatever the output does, where a PMOS
+* half stays off and would only couple AVDD into the summing node through its well and gate.
+* Its whole channel charge lands on the summing node as the reset pedestal, so it is kept
+* small. About 1 kohm against the 30 pF line is a 30 ns pole, well inside the 1 us reset.
+xreset_n   IN RST  OUT VSS  sg13_hv_nmos w=2u l=0.45u ng=1      ; 1 kohm at VREF
 
 * test injection
 xtest_cap  IN PLATE cap_cmim w=31.57u l=31.57u                    ; 1.5 pF with perimeter
 xtest_vn   PLATE TV  VTEST VSS  sg13_hv_nmos w=4u l=0.45u ng=1    ; 1.5 pF plate in a few ns
 xtest_vp   PLATE TVB VTEST AVDD sg13_hv_pmos w=10u l=0.45u ng=1   ; VTEST reaches 2.8 V
-xtest_rn   PLATE TR  VREF  VSS  sg13_hv_nmos w=4u l=0.45u ng=1    ; plate back on VREF
-xtest_rp   PLATE TRB VREF  AVDD sg13_hv_pmos w=10u l=0.45u ng=1   ; same size as the VTEST side
+xtest_rn   PLATE TR  VREF  VSS  sg13_hv_nmos w=4u l=0.45u ng=1    ; plate back on VREF, NMOS alone
 
 * wire loads
 xwire_in   IN  VSS cparasitic C=5f                                 ; summing node to reset and test cap

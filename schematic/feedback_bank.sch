@@ -30,6 +30,8 @@ C {devices/lab_pin.sym} 740 120 0 0 {name=l4 sig_type=std_logic lab=SEL0}
 C {devices/lab_pin.sym} 780 150 0 1 {name=l5 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 780 120 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {M1: T-gates, 1 kohm against 1 pF is a 1 ns pole} 700 30 0 0 0.2 0.2 {}
+T {M3: NMOS alone, since an idle plate returns to VREF, where a PMOS would stay off
+and only couple AVDD onto the plate} 1420 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 120 0 0 {name=M2 w=10u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 150 0 1 {name=l7 sig_type=std_logic lab=PLATE0}
 C {devices/lab_pin.sym} 1100 120 0 0 {name=l8 sig_type=std_logic lab=SELB0}
@@ -40,11 +42,6 @@ C {devices/lab_pin.sym} 1500 90 0 1 {name=l11 sig_type=std_logic lab=PLATE0}
 C {devices/lab_pin.sym} 1460 120 0 0 {name=l12 sig_type=std_logic lab=SELB0}
 C {devices/lab_pin.sym} 1500 150 0 1 {name=l13 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1500 120 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 120 0 0 {name=M4 w=10u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1860 150 0 1 {name=l15 sig_type=std_logic lab=PLATE0}
-C {devices/lab_pin.sym} 1820 120 0 0 {name=l16 sig_type=std_logic lab=SEL0}
-C {devices/lab_pin.sym} 1860 90 0 1 {name=l17 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1860 120 0 1 {name=l18 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 400 440 0 0 {name=C2 w=13.29u l=13.29u model=cap_cmim m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 410 0 1 {name=l19 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 400 470 0 1 {name=l20 sig_type=std_logic lab=PLATE1}
@@ -64,11 +61,6 @@ C {devices/lab_pin.sym} 1500 410 0 1 {name=l29 sig_type=std_logic lab=PLATE1}
 C {devices/lab_pin.sym} 1460 440 0 0 {name=l30 sig_type=std_logic lab=SELB1}
 C {devices/lab_pin.sym} 1500 470 0 1 {name=l31 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1500 440 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 440 0 0 {name=M8 w=10u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1860 470 0 1 {name=l33 sig_type=std_logic lab=PLATE1}
-C {devices/lab_pin.sym} 1820 440 0 0 {name=l34 sig_type=std_logic lab=SEL1}
-C {devices/lab_pin.sym} 1860 410 0 1 {name=l35 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1860 440 0 1 {name=l36 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 400 760 0 0 {name=C3 w=18.795u l=18.795u model=cap_cmim m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 730 0 1 {name=l37 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 400 790 0 1 {name=l38 sig_type=std_logic lab=PLATE2}
@@ -88,11 +80,6 @@ C {devices/lab_pin.sym} 1500 730 0 1 {name=l47 sig_type=std_logic lab=PLATE2}
 C {devices/lab_pin.sym} 1460 760 0 0 {name=l48 sig_type=std_logic lab=SELB2}
 C {devices/lab_pin.sym} 1500 790 0 1 {name=l49 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1500 760 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 760 0 0 {name=M12 w=10u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1860 790 0 1 {name=l51 sig_type=std_logic lab=PLATE2}
-C {devices/lab_pin.sym} 1820 760 0 0 {name=l52 sig_type=std_logic lab=SEL2}
-C {devices/lab_pin.sym} 1860 730 0 1 {name=l53 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1860 760 0 1 {name=l54 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 400 1080 0 0 {name=C4 w=26.62u l=26.62u model=cap_cmim m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1050 0 1 {name=l55 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 400 1110 0 1 {name=l56 sig_type=std_logic lab=PLATE3}
@@ -112,11 +99,6 @@ C {devices/lab_pin.sym} 1500 1050 0 1 {name=l65 sig_type=std_logic lab=PLATE3}
 C {devices/lab_pin.sym} 1460 1080 0 0 {name=l66 sig_type=std_logic lab=SELB3}
 C {devices/lab_pin.sym} 1500 1110 0 1 {name=l67 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1500 1080 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 1080 0 0 {name=M16 w=10u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1860 1110 0 1 {name=l69 sig_type=std_logic lab=PLATE3}
-C {devices/lab_pin.sym} 1820 1080 0 0 {name=l70 sig_type=std_logic lab=SEL3}
-C {devices/lab_pin.sym} 1860 1050 0 1 {name=l71 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1860 1080 0 1 {name=l72 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=C5 C=3f model=cparasitic spiceprefix=X}
 C {devices/lab_pin.sym} 400 1370 0 1 {name=l73 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 400 1430 0 1 {name=l74 sig_type=std_logic lab=VSS}
