@@ -60,7 +60,7 @@ cbusp     BUSP 0 5p
 
 .control
 set num_threads=1
-noise v(xcore.xbank.cap_a_aft) iinput dec 40 1 1g 1
+noise v(xcore.xbank_cap_a_aft) iinput dec 40 1 1g 1
 
 set wr_singlescale
 set wr_vecnames
@@ -71,7 +71,7 @@ print all > noise_totals.txt
 
 * Reference with the choke's resonance below the sweep
 alter ldc 1e15
-noise v(xcore.xbank.cap_a_aft) iinput dec 40 1 1g 1
+noise v(xcore.xbank_cap_a_aft) iinput dec 40 1 1g 1
 setplot noise3
 wrdata noise_choke_reference.txt onoise_spectrum inoise_spectrum
 rusage time

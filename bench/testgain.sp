@@ -71,7 +71,7 @@ vvtest    VTEST_SRC   0 PWL(0 {0.8+0.08889}
 .control
 set num_threads=1
 save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b) v(SAFT) v(VTEST) v(VREF) v(xdut.int_out)
-+ v(xdut.xcore.xbank.cap_a_aft) v(xdut.xcore.xbank.cap_b_aft)
++ v(xdut.xcore.xbank_cap_a_aft) v(xdut.xcore.xbank_cap_b_aft)
 tran 1n 51.6u
 let cds = v(busp) - v(busn)
 let test_step = v(VTEST) - v(VREF)
@@ -89,7 +89,7 @@ meas tran end0 when v(xdut.cap_bus_a)=1.5 fall=1
 let at0 = end0 - 3n
 meas tran read0 find cds at=$&at0
 meas tran sample_time0 when v(SAFT)=0.6 fall=1
-meas tran held0 find v(xdut.xcore.xbank.cap_a_aft) at=$&sample_time0
+meas tran held0 find v(xdut.xcore.xbank_cap_a_aft) at=$&sample_time0
 meas tran source0 find v(xdut.int_out) at=$&sample_time0
 let error0 = 100 * (read0 / step0 / 11.250000 - 1)
 let residue0 = 1000 * (held0 - source0)
@@ -103,7 +103,7 @@ meas tran end1 when v(xdut.cap_bus_b)=1.5 fall=2
 let at1 = end1 - 3n
 meas tran read1 find cds at=$&at1
 meas tran sample_time1 when v(SAFT)=0.6 fall=2
-meas tran held1 find v(xdut.xcore.xbank.cap_b_aft) at=$&sample_time1
+meas tran held1 find v(xdut.xcore.xbank_cap_b_aft) at=$&sample_time1
 meas tran source1 find v(xdut.int_out) at=$&sample_time1
 let error1 = 100 * (read1 / step1 / 5.625000 - 1)
 let residue1 = 1000 * (held1 - source1)
@@ -117,7 +117,7 @@ meas tran end2 when v(xdut.cap_bus_a)=1.5 fall=2
 let at2 = end2 - 3n
 meas tran read2 find cds at=$&at2
 meas tran sample_time2 when v(SAFT)=0.6 fall=3
-meas tran held2 find v(xdut.xcore.xbank.cap_a_aft) at=$&sample_time2
+meas tran held2 find v(xdut.xcore.xbank_cap_a_aft) at=$&sample_time2
 meas tran source2 find v(xdut.int_out) at=$&sample_time2
 let error2 = 100 * (read2 / step2 / 2.812500 - 1)
 let residue2 = 1000 * (held2 - source2)
@@ -131,7 +131,7 @@ meas tran end3 when v(xdut.cap_bus_b)=1.5 fall=3
 let at3 = end3 - 3n
 meas tran read3 find cds at=$&at3
 meas tran sample_time3 when v(SAFT)=0.6 fall=4
-meas tran held3 find v(xdut.xcore.xbank.cap_b_aft) at=$&sample_time3
+meas tran held3 find v(xdut.xcore.xbank_cap_b_aft) at=$&sample_time3
 meas tran source3 find v(xdut.int_out) at=$&sample_time3
 let error3 = 100 * (read3 / step3 / 1.406250 - 1)
 let residue3 = 1000 * (held3 - source3)
@@ -145,7 +145,7 @@ meas tran end4 when v(xdut.cap_bus_a)=1.5 fall=3
 let at4 = end4 - 3n
 meas tran read4 find cds at=$&at4
 meas tran sample_time4 when v(SAFT)=0.6 fall=5
-meas tran held4 find v(xdut.xcore.xbank.cap_a_aft) at=$&sample_time4
+meas tran held4 find v(xdut.xcore.xbank_cap_a_aft) at=$&sample_time4
 meas tran source4 find v(xdut.int_out) at=$&sample_time4
 let error4 = 100 * (read4 / step4 / 0.750000 - 1)
 let residue4 = 1000 * (held4 - source4)
