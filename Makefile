@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist rtl layout plot sim test check signoff crossings clean
+.PHONY: all netlist rtl layout plot sim test check signoff crossings replay-check clean
 
 all: netlist rtl layout
 
@@ -68,7 +68,12 @@ doc/readout_core.png: build/layout/readout_core.gds layout/plot_layout.py
 
 # The wrapper goes first, so its timescale sets the simulation's precision.
 
-rtl: build/sequencer.vvp build/ripple_controls.inc build/netlist/channel_driven.spice
+# Every channel bench but chain replays a record of the sequencer's outputs, which its schedule
+# draws from rtl/sequencer.sv in Icarus.
+SCHEDULES := linearity testgain power startup chain_replay
+RECORDS   := $(SCHEDULES:%=build/%_record.inc)
+
+rtl: build/sequencer.vvp build/ripple_controls.inc build/netlist/channel_driven.spice $(RECORDS)
 
 build/sequencer.vvp: bench/sequencer_clock.sv rtl/sequencer.sv
 	@mkdir -p $(@D)
@@ -80,6 +85,13 @@ build/ripple_controls.inc: bench/ripple_controls.sv rtl/sequencer.sv
 	iverilog -g2012 -o build/ripple_controls.vvp -s ripple_controls $^
 	vvp -n build/ripple_controls.vvp +out=$@
 	@test -s $@ || { echo "ripple_controls wrote no record" >&2; exit 1; }
+
+build/%_record.inc: bench/%_schedule.sv bench/sequencer_record.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o build/$*_record.vvp -s $*_schedule $^
+	vvp -n build/$*_record.vvp +schedule=$< +out=$@.part
+	@test -s $@.part || { echo "$*_schedule wrote no record" >&2; exit 1; }
+	mv $@.part $@
 
 build/netlist/channel_driven.spice: netlist/channel.spice bench/channel_driven.py
 	$(PYTHON) bench/channel_driven.py $< $@
@@ -108,6 +120,12 @@ check: netlist rtl test signoff
 crossings: netlist rtl layout
 	@echo "crossings: block benches at five crossings, about 15 minutes on 4 cores"
 	$(PYTHON) scripts/crossings.py --jobs 4
+
+# Outside CI. The two benches print the same figures, whose difference shows how closely the
+# replayed sequencer record stands in for the co-simulation.
+replay-check: netlist rtl layout
+	@echo "replay-check: chain co-simulated and replayed at typical, about 20 CPU minutes on 2 cores"
+	signoff sim bench/replay_check.toml chain chain_replay --corner typical -j 2
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@
 .include ../netlist/readout_core.spice
 .include ../netlist/channel.spice
 .include channel_bench.inc
+.include channel_pins.inc
 .include channel_frames.inc
 .include channel_static.inc
 

@@ -4,20 +4,15 @@
 
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
-.include ../netlist/channel.spice
+.include ../build/netlist/channel_driven.spice
+.include ../build/linearity_record.inc
 .include channel_bench.inc
-.include channel_frames.inc
+.include channel_replay.inc
 .include channel_static.inc
 
-* ----------------------------------------------------------------------------
-* Frame timing
-* ----------------------------------------------------------------------------
-
-* The plan's transient timing: BW = 0, a 5 us CDS interval and the before sample 2 us after
-* IRST falls, over five tau_total at 2 pF and BW = 0 at slow_cold.
-.param t0=0.5u tf=8.5u
-.param t_sbef=3u t_saft=3.1u t_read=1.2u t_charge=3.6u t_cds=5u
-.param cf_code=15 bw_code=0 test_code=0 vtest_step=0
+* The frame timing is that of linearity_schedule.sv, whose record gives the times startN of
+* each IRST rise and trackN of each SAFT rise.
+.param vtest_step=0
 
 * ----------------------------------------------------------------------------
 * Pixel charge
@@ -25,19 +20,24 @@
 
 * Frames 0 to 7 run on A and B in turn and carry 1.5, 0.5, 3, 0, 0, 2.5, 2 and 1 pC. The order
 * is shuffled so that what a set keeps of its previous frame is no straight line in the
-* charge, and each set has a zero frame for its pedestal.
+* charge, and each set has a zero frame for its pedestal. Each charge arrives 0.5 us after the
+* after caps start to track, and the pixel source returns to zero while the next frame's
+* integrator is in reset.
+.param arrival=0.5u
 vpixel PIXEL 0 PWL(0 0
-+ {t0+0*tf+t_charge} 0 {t0+0*tf+t_charge+0.2u} -1.5 {t0+1*tf+0.2u} -1.5 {t0+1*tf+0.4u} 0
-+ {t0+1*tf+t_charge} 0 {t0+1*tf+t_charge+0.2u} -0.5 {t0+2*tf+0.2u} -0.5 {t0+2*tf+0.4u} 0
-+ {t0+2*tf+t_charge} 0 {t0+2*tf+t_charge+0.2u} -3 {t0+3*tf+0.2u} -3 {t0+3*tf+0.4u} 0
-+ {t0+5*tf+t_charge} 0 {t0+5*tf+t_charge+0.2u} -2.5 {t0+6*tf+0.2u} -2.5 {t0+6*tf+0.4u} 0
-+ {t0+6*tf+t_charge} 0 {t0+6*tf+t_charge+0.2u} -2 {t0+7*tf+0.2u} -2 {t0+7*tf+0.4u} 0
-+ {t0+7*tf+t_charge} 0 {t0+7*tf+t_charge+0.2u} -1 {t0+8*tf+0.2u} -1 {t0+8*tf+0.4u} 0)
++ {track0+arrival} 0 {track0+arrival+0.2u} -1.5 {start1+0.2u} -1.5 {start1+0.4u} 0
++ {track1+arrival} 0 {track1+arrival+0.2u} -0.5 {start2+0.2u} -0.5 {start2+0.4u} 0
++ {track2+arrival} 0 {track2+arrival+0.2u} -3 {start3+0.2u} -3 {start3+0.4u} 0
++ {track5+arrival} 0 {track5+arrival+0.2u} -2.5 {start6+0.2u} -2.5 {start6+0.4u} 0
++ {track6+arrival} 0 {track6+arrival+0.2u} -2 {start7+0.2u} -2 {start7+0.4u} 0
++ {track7+arrival} 0 {track7+arrival+0.2u} -1 {start8+0.2u} -1 {start8+0.4u} 0)
+
+.tran 10n {stop}
 
 .control
 set num_threads=1
 save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b)
-tran 1n 70.1u
+run
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------

@@ -4,23 +4,27 @@
 
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
-.include ../netlist/channel.spice
+.include ../build/netlist/channel_driven.spice
+.include ../build/power_record.inc
 .include channel_bench.inc
-.include channel_frames.inc
+.include channel_replay.inc
 .include channel_static.inc
 
-* The frame of the chain bench, from the first IRST rise to the next
-.param t0=0.5u tf=8.5u
-.param t_sbef=3u t_saft=3.1u t_read=1.2u t_charge=3.6u t_cds=5u
-.param cf_code=15 bw_code=0 test_code=0 vtest_step=0
+* The frame of the chain bench from power_schedule.sv, whose record gives the IRST rises start0
+* and start1 that bound it and the SAFT rise track0.
+.param vtest_step=0
+.csparam start0={start0} start1={start1}
 
-* One pC in the frame, so the integrator and the followers swing as in use
-vpixel PIXEL 0 PWL(0 0 {t0+t_charge} 0 {t0+t_charge+0.2u} -1)
+* One pC in the frame, 0.5 us after the after caps start to track, so the integrator and the
+* followers swing as in use
+vpixel PIXEL 0 PWL(0 0 {track0+0.5u} 0 {track0+0.7u} -1)
+
+.tran 10n {stop}
 
 .control
 set num_threads=1
 save v(AVDD) v(DVDD) i(vavdd_ripple) i(vdvdd_ripple)
-tran 1n 9.1u
+run
 
 * ----------------------------------------------------------------------------
 * Average over the frame
@@ -30,9 +34,9 @@ tran 1n 9.1u
 let supply = v(AVDD) * (-i(vavdd_ripple)) + v(DVDD) * (-i(vdvdd_ripple))
 let analog = v(AVDD) * (-i(vavdd_ripple))
 let logic = v(DVDD) * (-i(vdvdd_ripple))
-meas tran supply_w avg supply from=0.5u to=9u
-meas tran analog_w avg analog from=0.5u to=9u
-meas tran logic_w avg logic from=0.5u to=9u
+meas tran supply_w avg supply from=$&start0 to=$&start1
+meas tran analog_w avg analog from=$&start0 to=$&start1
+meas tran logic_w avg logic from=$&start0 to=$&start1
 let supply_mw = 1000 * supply_w
 let avdd_mw = 1000 * analog_w
 let dvdd_mw = 1000 * logic_w

@@ -4,21 +4,15 @@
 
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
-.include ../netlist/channel.spice
+.include ../build/netlist/channel_driven.spice
+.include ../build/startup_record.inc
 .include channel_bench.inc
-.include channel_frames.inc
+.include channel_replay.inc
 
-* No frame starts in the run. RST_N is released after DVDD is up.
-.param t0=20u tf=8.5u t_release=8u
-.param t_sbef=3u t_saft=3.1u t_read=1.2u t_charge=3.6u t_cds=5u
-.param cf_code=15 bw_code=0 test_code=0
-
+* No frame starts in the run. The record of startup_schedule.sv releases RST_N after DVDD is
+* up, and every other sequencer pin stays low.
 vpixel    PIXEL     0 0
 vvtest    VTEST_SRC 0 2.8
-vcf3      CF3_SRC   0 0
-vcf2      CF2_SRC   0 0
-vcf1      CF1_SRC   0 0
-vcf0      CF0_SRC   0 0
 
 * ----------------------------------------------------------------------------
 * Supply ramps
@@ -60,10 +54,12 @@ xzload_foln ZERO_FOLN  ZERO_FOLN  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 xzload_folp ZERO_FOLP  ZERO_FOLP  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 .ic v(xbias_zero.vn)=0 v(xbias_zero.vp)={vdd}
 
+.tran 1n {stop}
+
 .control
 set num_threads=1
 save i(vzero_int) i(vsink_int) i(vsink_foln) i(vtest_pin) i(vref_pin) i(vbusn_pin) i(vbusp_pin) i(vavdd_ramp) v(AVDD)
-tran 1n 9u
+run
 
 * ----------------------------------------------------------------------------
 * Bias settling after the AVDD ramp and from zero current

@@ -77,8 +77,9 @@ The failures below were met in the channel benches.
    * - whole channel
      - The co-simulation shim reported time reversals, since the analog solver rejected steps of
        up to 5 ns after the sequencer had already advanced.
-     - The sequencer runs with a 1 ns precision and every channel transient with a 1 ns step limit,
-       so a rejected step stays inside one tick.
+     - The sequencer runs with a 1 ns precision and the co-simulated transient with a 1 ns step
+       limit, so a rejected step stays inside one tick. Only chain still co-simulates. The other
+       channel benches replay a record of the sequencer's outputs and need no such limit.
    * - whole channel
      - With gear and reltol 1e-4 the transient stopped on "timestep too small" inside a level
        shifter's latch at its first switching.
@@ -108,6 +109,10 @@ The failures below were met in the channel benches.
        tau_total near 1.25 us, so 4.9 us is under four time constants.
      - Each test frame waits about five time constants of its code at slow_cold, 6 us before the
        before sample and 10 us before the after sample at code 1.
+   * - testgain
+     - Once the drawn core was simulated extracted, the residue probes named the after caps as in
+       the schematic, which the flat extracted netlist does not have, so every run was void.
+     - The probes name the extracted nets, xbank_cap_a_aft and xbank_cap_b_aft.
    * - noise
      - A 1 TOhm DC path across the feedback could not hold the summing node against the junction
        leakage, and the amplifier sat on its rail.
@@ -119,3 +124,58 @@ The failures below were met in the channel benches.
    * - stability
      - A 1 GH choke across 133 fF resonated near 14 Hz and gave a false unity crossing.
      - A 1 PH choke puts the resonance far below the sweep.
+
+3. Replayed sequencer
+=====================
+
+The sequencer has no analog input, so its outputs follow from its pins and its clock alone. Every
+channel bench but chain therefore drives the channel's kit buffers from a record of those outputs,
+and its transient needs neither the co-simulation nor its 1 ns step limit. Each bench's schedule
+drives the sequencer's pins in Icarus through sequencer_record.sv, which writes the 21 outputs as
+PWL sources, each edge 1 ns after its clock edge and 1 ns long as through the bridges, together
+with the frame times that the deck reads. Chain still co-simulates, as the proof that the channel
+runs with its sequencer in the loop, and ripple keeps its own recorder.
+
+``make replay-check`` runs chain and chain_replay, a copy of its frames on the replayed channel
+with the same 1 ns step limit. At typical the reads agreed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Read
+     - Co-simulated
+     - Replayed
+     - Replayed less co-simulated
+   * - Set A, 1 pC
+     - 0.4988693 V
+     - 0.4988663 V
+     - -3.0 uV
+   * - Set B, 1 pC
+     - 0.4987294 V
+     - 0.4987258 V
+     - -3.6 uV
+   * - Set A, 3 pC
+     - 1.495595 V
+     - 1.495580 V
+     - -15 uV
+   * - Set A, empty frame after 3 pC
+     - 176.07 uV
+     - 176.19 uV
+     - 0.12 uV
+   * - Set A, second empty frame
+     - 176.75 uV
+     - 176.98 uV
+     - 0.24 uV
+
+From the second frame on, the co-simulated slots ended about 1 ns later than the replayed ones.
+The VREF charge over the full-scale slot read -0.02 fC co-simulated and -0.70 fC replayed, and
+0.10 fC replayed with a 10 ns step limit. It is no fit measure of the replay, since the VREF pin
+current alternates in sign from one time point to the next, by 80 to 500 nA, as trapezoidal
+integration rings, and its integral follows the time points.
+
+The replayed benches run with a 10 ns step limit, and start-up keeps 1 ns, since its settling
+time is read from the time points. Limits of 20 and 50 ns cut the linearity bench's CPU by 8 and
+18 % only and moved its reads by up to 40 uV. Even at 50 ns, about 7,900 of its 9,300 time
+points lie beyond the 1,400 that the limit alone would give, at the switching events where the
+limit does not bind.

@@ -1,0 +1,39 @@
+// ----------------------------------------------------------------------------
+// linearity_schedule.sv  sequencer pins of the linearity frames
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module linearity_schedule;
+
+    // ------------------------------------------------------------------------
+    // Frame timing
+    // ------------------------------------------------------------------------
+
+    // The plan's transient timing: BW = 0, a 5 us CDS interval and the before sample 2 us
+    // after IRST falls, over five tau_total at 2 pF and BW = 0 at slow_cold. Frames 0 to 7
+    // carry charge on A and B in turn, and frame 8 only reads frame 7.
+    localparam int FRAMES   = 9;
+    localparam int RELEASE  = 200;     // RST_N release
+    localparam int FIRST    = 500;     // first IRST rise
+    localparam int PERIOD   = 8500;    // frame period
+    localparam int BEFORE   = 3000;    // IRST rise to SBEF fall
+    localparam int INTERVAL = 5000;    // CDS interval
+    localparam int SELECT   = 2000;    // AB_SEL change before IRST rise
+    localparam int TAIL     = 1600;    // last IRST rise to the end, past its read slot
+    localparam int CODE     = 15;      // 2 pF
+
+    // ------------------------------------------------------------------------
+    // Pins
+    // ------------------------------------------------------------------------
+
+    sequencer_record record ();
+
+    initial begin
+        record.cf = CODE;
+        #(RELEASE) record.rst_n = 1'b1;
+        record.periodic_frames(FRAMES, FIRST, PERIOD, BEFORE, INTERVAL, SELECT);
+        #(TAIL) record.finish();
+    end
+
+endmodule

@@ -73,7 +73,7 @@ The project needs these tools on the path.
 |---|---|
 | xschem | netlists the leaf cells with the kit's set-up |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog 13 | runs the sequencer inside ngspice |
+| Icarus Verilog 13 | runs the sequencer inside ngspice, and records its outputs for the other benches |
 | signoff | the project's sign-off |
 | Python 3 with numpy, scipy, pytest, matplotlib | figures from bench data, tests |
 
@@ -93,8 +93,8 @@ its reason. CI prints it.
 | schematic/ | xschem leaf cells |
 | netlist/ | charge_integrator, readout_core and channel (SPICE) |
 | rtl/ | sequencer |
-| bench/ | ngspice benches and their shared parts |
+| bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
 | model/ | figures from bench data files |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | design review table, design notes |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code and the sequencer recorder |
