@@ -22,17 +22,17 @@
 * Pixel charge
 * ----------------------------------------------------------------------------
 
-* Frames 0 to 7 carry 1, 1, 3, 0, 0, 0, 0, 0 pC. The pixel source returns to zero while the
-* next frame's integrator is in reset.
+* Frames 0 and 1 carry 1 pC each, on A and then on B, and frame 2 only reads B. The pixel
+* source returns to zero while the next frame's integrator is in reset. The lag after a
+* full-scale frame is read in the linearity bench, whose frames are replayed.
 vpixel PIXEL 0 PWL(0 0
 + {t0+0*tf+t_charge} 0 {t0+0*tf+t_charge+0.2u} -1 {t0+1*tf+0.2u} -1 {t0+1*tf+0.4u} 0
-+ {t0+1*tf+t_charge} 0 {t0+1*tf+t_charge+0.2u} -1 {t0+2*tf+0.2u} -1 {t0+2*tf+0.4u} 0
-+ {t0+2*tf+t_charge} 0 {t0+2*tf+t_charge+0.2u} -3 {t0+3*tf+0.2u} -3 {t0+3*tf+0.4u} 0)
++ {t0+1*tf+t_charge} 0 {t0+1*tf+t_charge+0.2u} -1 {t0+2*tf+0.2u} -1 {t0+2*tf+0.4u} 0)
 
 .control
 set num_threads=1
 save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b) i(vref_pin)
-tran 1n 62u
+tran 1n 19.2u
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------
@@ -42,30 +42,17 @@ let cds = v(busp) - v(busn)
 * Each read is taken 3 ns before its capacitor leaves the bus.
 meas tran end_a1 when v(xdut.cap_bus_a)=1.5 fall=1
 meas tran end_b2 when v(xdut.cap_bus_b)=1.5 fall=2
-meas tran end_a2 when v(xdut.cap_bus_a)=1.5 fall=2
-meas tran end_a3 when v(xdut.cap_bus_a)=1.5 fall=3
-meas tran end_a4 when v(xdut.cap_bus_a)=1.5 fall=4
 let at_a1 = end_a1 - 3n
 let at_b2 = end_b2 - 3n
-let at_a2 = end_a2 - 3n
-let at_a3 = end_a3 - 3n
-let at_a4 = end_a4 - 3n
 meas tran read_a1 find cds at=$&at_a1
 meas tran read_b2 find cds at=$&at_b2
-meas tran read_a2 find cds at=$&at_a2
-meas tran read_a3 find cds at=$&at_a3
-meas tran read_a4 find cds at=$&at_a4
 
-* Charge into VREF over the slot that reads full scale
-let slot_start = end_a2 - 260n
-meas tran vref_charge integ i(vref_pin) from=$&slot_start to=$&end_a2
+* Charge into VREF over the slot that reads set A
+let slot_start = end_a1 - 260n
+meas tran vref_charge integ i(vref_pin) from=$&slot_start to=$&end_a1
 
 echo "cds_out_v = $&read_a1  (set A)"
 echo "cds_out_v = $&read_b2  (set B)"
-let full_scale = read_a2
-echo "full_scale_v = $&full_scale"
-let lag = 1000 * (read_a3 - read_a4)
-echo "lag_mv = $&lag"
 let vref_fc = 1e15 * vref_charge
 echo "vref_charge_fc = $&vref_fc"
 rusage time

@@ -11,9 +11,9 @@ module linearity_schedule;
     // ------------------------------------------------------------------------
 
     // The plan's transient timing: BW = 0, a 5 us CDS interval and the before sample 2 us
-    // after IRST falls, over five tau_total at 2 pF and BW = 0 at slow_cold. Frames 0 to 7
-    // carry charge on A and B in turn, and frame 8 only reads frame 7.
-    localparam int FRAMES   = 9;
+    // after IRST falls, over five tau_total at 2 pF and BW = 0 at slow_cold. Frames 0 to 9
+    // run on A and B in turn, and frame 10 only reads frame 9.
+    localparam int FRAMES   = 11;
     localparam int RELEASE  = 200;     // RST_N release
     localparam int FIRST    = 500;     // first IRST rise
     localparam int PERIOD   = 8500;    // frame period

@@ -54,8 +54,8 @@ def test_command_line_exits_non_zero_on_bad_input(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 # The bench's frame order: sets alternate, the charges are shuffled and each set has a zero frame.
-FRAME_CHARGE = np.array([1.5, 0.5, 3.0, 0.0, 0.0, 2.5, 2.0, 1.0]) * 1e-12
-FRAME_SET    = np.arange(8) % 2
+FRAME_CHARGE = np.array([1.5, 0.5, 3.0, 0.0, 0.0, 0.0, 0.0, 2.5, 2.0, 1.0]) * 1e-12
+FRAME_SET    = np.arange(10) % 2
 
 
 def linearity_file(tmp_path, output, charge=FRAME_CHARGE, sample_set=FRAME_SET):
@@ -118,13 +118,14 @@ def test_pedestal_between_sets_is_not_nonlinearity(tmp_path):
 def test_set_without_zero_frame_fails():
     charge = FRAME_CHARGE.copy()
     charge[4] = 0.25e-12
+    charge[6] = 0.75e-12
     with pytest.raises(measure.MeasureError, match="no zero-charge frame"):
         measure.nonlinearity(charge, 0.5e12 * charge, FRAME_SET, 3e-12)
 
 
 def test_single_set_fails():
     with pytest.raises(measure.MeasureError, match="both sample sets"):
-        measure.nonlinearity(FRAME_CHARGE, 0.5e12 * FRAME_CHARGE, np.zeros(8), 3e-12)
+        measure.nonlinearity(FRAME_CHARGE, 0.5e12 * FRAME_CHARGE, np.zeros(FRAME_CHARGE.size), 3e-12)
 
 
 def test_single_bad_point_is_caught_in_either_set():
