@@ -85,3 +85,9 @@ rbw0      BW0_SRC     BW0     100
 
 xdut AVDD DVDD 0 IN VREF VPRE VTEST BUSN BUSP
 + RST_N AB_SEL IRST SBEF SAFT RD_EN TEST_EN CF3 CF2 CF1 CF0 BW1 BW0 channel
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
+.include channel_hold.inc

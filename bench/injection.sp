@@ -3,24 +3,25 @@
 * ----------------------------------------------------------------------------
 
 .include ../netlist/charge_integrator.spice
+.include ../netlist/readout_core.spice
+.include control.inc
 
 * ----------------------------------------------------------------------------
 * Acquisition path with its switch controls through level shifters
 * ----------------------------------------------------------------------------
 
 * One frame of 0 pC at a fixed feedback code. The reset, filter bypass and the A set's
-* acquisition switches are driven from DVDD-level edges through the level shifter, the rest
-* sit at their frame levels.
-.subckt acquisition AVDD DVDD VREF INT_OUT CAP_BEF CAP_AFT
-+ RESET_N_SRC BEFORE_SRC AFTER_SRC code=1
+* acquisition switches are driven from DVDD-level edges through the kit buffer and level
+* shifter, the rest sit at their frame levels. The B set tracks until IDLE falls, so that its
+* caps have a DC path at the operating point, and the followers hold the bus lines.
+.subckt acquisition AVDD DVDD VREF VPRE INT_OUT
++ RESET_N_SRC BEFORE_SRC AFTER_SRC IDLE_SRC code=1
 
-rreset_n  RESET_N_SRC RESET_N 100
-rbefore   BEFORE_SRC  BEFORE  100
-rafter    AFTER_SRC   AFTER   100
-xls_reset  DVDD AVDD 0 RESET_N INT_RSTB  INT_RST    level_shifter
-xls_filter DVDD AVDD 0 RESET_N FILT_RSTB FILT_RST   level_shifter
-xls_before DVDD AVDD 0 BEFORE  ACQ_BEF   ACQ_BEFB   level_shifter
-xls_after  DVDD AVDD 0 AFTER   ACQ_AFT   ACQ_AFTB   level_shifter
+xreset        DVDD AVDD RESET_N_SRC INT_RSTB  INT_RST   control
+xfilter_reset DVDD AVDD RESET_N_SRC FILT_RSTB FILT_RST  control
+xbefore       DVDD AVDD BEFORE_SRC  ACQ_BEF   ACQ_BEFB  control
+xafter        DVDD AVDD AFTER_SRC   ACQ_AFT   ACQ_AFTB  control
+xidle         DVDD AVDD IDLE_SRC    ACQ_IDLE  ACQ_IDLEB control
 
 vsel3  SEL3  0 {vdd*floor(code/8)}
 vsel2  SEL2  0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -34,14 +35,13 @@ vhigh  HIGH  0 {vdd}
 vlow   LOW   0 0
 
 xbias AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
-xload_foln IB_FOLN IB_FOLN AVDD AVDD sg13_hv_pmos w=10u l=2u
-xload_folp IB_FOLP IB_FOLP AVDD AVDD sg13_hv_pmos w=10u l=2u
 
 xintegrator AVDD 0 IN INT_OUT VREF VREF IB_INT IB_CAS INT_RST INT_RSTB
 + SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 LOW HIGH HIGH LOW charge_integrator
 xfilter INT_OUT FILT HIGH HIGH HIGH LOW LOW LOW FILT_RST FILT_RSTB AVDD 0 bandwidth_filter
-xbank AVDD 0 FILT FOL_BEF FOL_AFT BUSN BUSP ACQ_BEF ACQ_BEFB ACQ_AFT ACQ_AFTB
-+ LOW HIGH LOW HIGH LOW HIGH LOW HIGH LOW HIGH LOW HIGH sample_bank
+xcore AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
++ ACQ_BEF ACQ_BEFB ACQ_AFT ACQ_AFTB ACQ_IDLE ACQ_IDLEB ACQ_IDLE ACQ_IDLEB
++ HIGH LOW LOW HIGH LOW HIGH HIGH LOW LOW HIGH LOW HIGH readout_core
 cbusn BUSN 0 5p
 cbusp BUSP 0 5p
 
@@ -55,16 +55,24 @@ rline LINE IN 1k
 * ----------------------------------------------------------------------------
 
 * The tracked level comes through the filter at its fastest setting, as from the integrator.
-.subckt sample_switch AVDD DVDD CAP BEFORE_SRC level=0.8
+* Only the A before cap is sampled, the other three track until IDLE falls.
+.subckt sample_switch AVDD DVDD VPRE BEFORE_SRC IDLE_SRC level=0.8
 
 vlevel LEVEL 0 {level}
-rbefore BEFORE_SRC BEFORE 100
-xls_before DVDD AVDD 0 BEFORE ACQ_BEF ACQ_BEFB level_shifter
+xbefore DVDD AVDD BEFORE_SRC ACQ_BEF  ACQ_BEFB  control
+xidle   DVDD AVDD IDLE_SRC   ACQ_IDLE ACQ_IDLEB control
 vhigh  HIGH  0 {vdd}
 vlow   LOW   0 0
+
+* unused bias outputs
+xbias AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
+xload_int IB_INT IB_INT AVDD AVDD sg13_hv_pmos w=10u l=2u
+xload_cas IB_CAS IB_CAS AVDD AVDD sg13_hv_pmos w=10u l=2u
+
 xfilter LEVEL FILT HIGH HIGH HIGH LOW LOW LOW LOW HIGH AVDD 0 bandwidth_filter
-xbank AVDD 0 FILT FOL_BEF FOL_AFT BUSN BUSP ACQ_BEF ACQ_BEFB HIGH LOW
-+ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH sample_bank
+xcore AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
++ ACQ_BEF ACQ_BEFB ACQ_IDLE ACQ_IDLEB ACQ_IDLE ACQ_IDLEB ACQ_IDLE ACQ_IDLEB
++ HIGH LOW LOW HIGH LOW HIGH HIGH LOW LOW HIGH LOW HIGH readout_core
 cbusn BUSN 0 5p
 cbusp BUSP 0 5p
 
@@ -84,14 +92,19 @@ cdvdd DVDD 0 100n
 vvref VREF_SRC 0 0.8
 rvref VREF_SRC VREF 500
 cvref VREF 0 100n
+vvpre VPRE_SRC 0 0.8
+rvpre VPRE_SRC VPRE 500
+cvpre VPRE 0 100n
 
-* IRST falls at 1.2 us, the before sample is taken 7.5 us later (5 tau_total at slow_cold for
-* 133 fF) and the after sample 10 us after that, the longest CDS interval of the benches.
+* The integrator starts in reset with both A caps on the filter. IRST falls at 1.2 us, the
+* before sample is taken 7.5 us later (5 tau_total at slow_cold for 133 fF) and the after
+* sample 10 us after that, the longest CDS interval of the benches.
 .param t_reset=1.2u t_before=8.7u t_after=18.7u
-vreset_n RESET_N_SRC 0 PWL(0 {dvdd} 0.2u {dvdd} 0.202u 0 {t_reset} 0 {t_reset+2n} {dvdd})
-vbefore  BEFORE_SRC  0 PWL(0 0 0.2u 0 0.202u {dvdd} {t_before} {dvdd} {t_before+2n} 0)
-vafter   AFTER_SRC   0 PWL(0 0 0.2u 0 0.202u {dvdd} {t_reset} {dvdd} {t_reset+2n} 0
+vreset_n RESET_N_SRC 0 PWL(0 0 {t_reset} 0 {t_reset+2n} {dvdd})
+vbefore  BEFORE_SRC  0 PWL(0 {dvdd} {t_before} {dvdd} {t_before+2n} 0)
+vafter   AFTER_SRC   0 PWL(0 {dvdd} {t_reset} {dvdd} {t_reset+2n} 0
 + {t_before+100n} 0 {t_before+102n} {dvdd} {t_after} {dvdd} {t_after+2n} 0)
+vidle    IDLE_SRC    0 PWL(0 {dvdd} 0.2u {dvdd} 0.202u 0)
 
 * The sample switches open at 1 us.
 vopen    OPEN_SRC    0 PWL(0 {dvdd} 1u {dvdd} 1.002u 0)
@@ -100,21 +113,23 @@ vopen    OPEN_SRC    0 PWL(0 {dvdd} 1u {dvdd} 1.002u 0)
 * Circuits
 * ----------------------------------------------------------------------------
 
-xsmall AVDD DVDD VREF OUT_SMALL BEF_SMALL AFT_SMALL RESET_N_SRC BEFORE_SRC AFTER_SRC acquisition code=1
-xlarge AVDD DVDD VREF OUT_LARGE BEF_LARGE AFT_LARGE RESET_N_SRC BEFORE_SRC AFTER_SRC acquisition code=15
+xsmall AVDD DVDD VREF VPRE OUT_SMALL RESET_N_SRC BEFORE_SRC AFTER_SRC IDLE_SRC acquisition code=1
+xlarge AVDD DVDD VREF VPRE OUT_LARGE RESET_N_SRC BEFORE_SRC AFTER_SRC IDLE_SRC acquisition code=15
 
-xlevel1 AVDD DVDD CAP1 OPEN_SRC sample_switch level=0.8
-xlevel2 AVDD DVDD CAP2 OPEN_SRC sample_switch level=1.2
-xlevel3 AVDD DVDD CAP3 OPEN_SRC sample_switch level=1.65
-xlevel4 AVDD DVDD CAP4 OPEN_SRC sample_switch level=2.1
-xlevel5 AVDD DVDD CAP5 OPEN_SRC sample_switch level=2.5
+xlevel1 AVDD DVDD VPRE OPEN_SRC IDLE_SRC sample_switch level=0.8
+xlevel2 AVDD DVDD VPRE OPEN_SRC IDLE_SRC sample_switch level=1.2
+xlevel3 AVDD DVDD VPRE OPEN_SRC IDLE_SRC sample_switch level=1.65
+xlevel4 AVDD DVDD VPRE OPEN_SRC IDLE_SRC sample_switch level=2.1
+xlevel5 AVDD DVDD VPRE OPEN_SRC IDLE_SRC sample_switch level=2.5
 
 .control
 set num_threads=1
-save v(out_small) v(out_large) v(xsmall.xbank.cap_a_bef) v(xsmall.xbank.cap_a_aft)
-+ v(xlarge.xbank.cap_a_bef) v(xlarge.xbank.cap_a_aft)
-+ v(xlevel1.xbank.cap_a_bef) v(xlevel2.xbank.cap_a_bef) v(xlevel3.xbank.cap_a_bef)
-+ v(xlevel4.xbank.cap_a_bef) v(xlevel5.xbank.cap_a_bef)
+
+* The caps go by their names in the extracted core.
+save v(out_small) v(out_large) v(xsmall.xcore.xbank_cap_a_bef) v(xsmall.xcore.xbank_cap_a_aft)
++ v(xlarge.xcore.xbank_cap_a_bef) v(xlarge.xcore.xbank_cap_a_aft)
++ v(xlevel1.xcore.xbank_cap_a_bef) v(xlevel2.xcore.xbank_cap_a_bef) v(xlevel3.xcore.xbank_cap_a_bef)
++ v(xlevel4.xcore.xbank_cap_a_bef) v(xlevel5.xcore.xbank_cap_a_bef)
 tran 10n 19u
 
 * ----------------------------------------------------------------------------
@@ -126,10 +141,10 @@ meas tran reset_small find v(out_small) at=1.19u
 meas tran reset_large find v(out_large) at=1.19u
 meas tran level_small find v(out_small) at=8.69u
 meas tran level_large find v(out_large) at=8.69u
-meas tran before_small find v(xsmall.xbank.cap_a_bef) at=18.8u
-meas tran before_large find v(xlarge.xbank.cap_a_bef) at=18.8u
-meas tran after_small find v(xsmall.xbank.cap_a_aft) at=18.8u
-meas tran after_large find v(xlarge.xbank.cap_a_aft) at=18.8u
+meas tran before_small find v(xsmall.xcore.xbank_cap_a_bef) at=18.8u
+meas tran before_large find v(xlarge.xcore.xbank_cap_a_bef) at=18.8u
+meas tran after_small find v(xsmall.xcore.xbank_cap_a_aft) at=18.8u
+meas tran after_large find v(xlarge.xcore.xbank_cap_a_aft) at=18.8u
 let pedestal_small = 1000 * (level_small - reset_small)
 let pedestal_large = 1000 * (level_large - reset_large)
 echo "reset_pedestal_mv = $&pedestal_small  (133 fF)"
@@ -155,16 +170,16 @@ let level[2] = 1.65
 let level[3] = 2.1
 let level[4] = 2.5
 let step = vector(5)
-meas tran held1 find v(xlevel1.xbank.cap_a_bef) at=1.5u
-meas tran held2 find v(xlevel2.xbank.cap_a_bef) at=1.5u
-meas tran held3 find v(xlevel3.xbank.cap_a_bef) at=1.5u
-meas tran held4 find v(xlevel4.xbank.cap_a_bef) at=1.5u
-meas tran held5 find v(xlevel5.xbank.cap_a_bef) at=1.5u
-meas tran track1 find v(xlevel1.xbank.cap_a_bef) at=0.99u
-meas tran track2 find v(xlevel2.xbank.cap_a_bef) at=0.99u
-meas tran track3 find v(xlevel3.xbank.cap_a_bef) at=0.99u
-meas tran track4 find v(xlevel4.xbank.cap_a_bef) at=0.99u
-meas tran track5 find v(xlevel5.xbank.cap_a_bef) at=0.99u
+meas tran held1 find v(xlevel1.xcore.xbank_cap_a_bef) at=1.5u
+meas tran held2 find v(xlevel2.xcore.xbank_cap_a_bef) at=1.5u
+meas tran held3 find v(xlevel3.xcore.xbank_cap_a_bef) at=1.5u
+meas tran held4 find v(xlevel4.xcore.xbank_cap_a_bef) at=1.5u
+meas tran held5 find v(xlevel5.xcore.xbank_cap_a_bef) at=1.5u
+meas tran track1 find v(xlevel1.xcore.xbank_cap_a_bef) at=0.99u
+meas tran track2 find v(xlevel2.xcore.xbank_cap_a_bef) at=0.99u
+meas tran track3 find v(xlevel3.xcore.xbank_cap_a_bef) at=0.99u
+meas tran track4 find v(xlevel4.xcore.xbank_cap_a_bef) at=0.99u
+meas tran track5 find v(xlevel5.xcore.xbank_cap_a_bef) at=0.99u
 let step[0] = 1000 * (held1 - track1)
 let step[1] = 1000 * (held2 - track2)
 let step[2] = 1000 * (held3 - track3)

@@ -5,6 +5,11 @@
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
 
+* In this state the held caps and the bus lines have no DC path, and the operating point fails
+* without a shunt on every node. 100 GOhm is put back for this deck alone, since an AC analysis
+* integrates no leakage and the shunt adds no noise.
+.option rshunt=1e11
+
 * The acquisition path is held in its after-tracking state: integrator out of reset at 133 fF,
 * the whole 200 kOhm filter, and the A after cap on the filter. The CDS weighting of the tracked
 * node's spectrum assumes that the before sample is taken once the reset transient has settled
@@ -60,7 +65,7 @@ cbusp     BUSP 0 5p
 
 .control
 set num_threads=1
-noise v(xcore.xbank.cap_a_aft) iinput dec 40 1 1g 1
+noise v(xcore.xbank_cap_a_aft) iinput dec 40 1 1g 1
 
 set wr_singlescale
 set wr_vecnames
@@ -71,7 +76,7 @@ print all > noise_totals.txt
 
 * Reference with the choke's resonance below the sweep
 alter ldc 1e15
-noise v(xcore.xbank.cap_a_aft) iinput dec 40 1 1g 1
+noise v(xcore.xbank_cap_a_aft) iinput dec 40 1 1g 1
 setplot noise3
 wrdata noise_choke_reference.txt onoise_spectrum inoise_spectrum
 rusage time

@@ -31,7 +31,7 @@ xpair2 AVDD DVDD BUSN2 BUSP2 readout_pair previous=2.3 before=0.8  after=2.3
 
 .control
 set num_threads=1
-save v(busn1) v(busp1) v(busn2) v(busp2) v(xpair1.xdevice.xbank.cap_a_aft) v(xpair2.xdevice.xbank.cap_a_bef)
+save v(busn1) v(busp1) v(busn2) v(busp2) v(xpair1.xdevice.xbank_cap_a_aft) v(xpair2.xdevice.xbank_cap_a_bef)
 tran 1n 600n
 
 * ----------------------------------------------------------------------------
@@ -59,9 +59,9 @@ echo "slew_v_per_us = $&slew_up  (rising)"
 echo "slew_v_per_us = $&slew_down  (falling)"
 
 meas tran bus_up     find v(busp1) at=508n
-meas tran cap_up     find v(xpair1.xdevice.xbank.cap_a_aft) at=508n
+meas tran cap_up     find v(xpair1.xdevice.xbank_cap_a_aft) at=508n
 meas tran bus_down   find v(busn2) at=508n
-meas tran cap_down   find v(xpair2.xdevice.xbank.cap_a_bef) at=508n
+meas tran cap_down   find v(xpair2.xdevice.xbank_cap_a_bef) at=508n
 let residue_up   = 1000 * (bus_up - cap_up)
 let residue_down = 1000 * (bus_down - cap_down)
 echo "residue_mv = $&residue_up  (end of precharge, rising)"

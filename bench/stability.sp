@@ -43,6 +43,7 @@ vvref  VREF  0 0.8
 xamplifier AVDD 0 VREF AMP OUT IB_INT IB_CAS integrator_amplifier
 xbank      SUM OUT VREF SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 AVDD 0 feedback_bank
 xreset_n   SUM RST  OUT 0    sg13_hv_nmos w=2u l=0.45u ng=1
+xreset_d   SUM RSTB SUM 0    sg13_hv_nmos w=1u l=0.45u ng=1
 xtest_cap  SUM PLATE cap_cmim w=31.57u l=31.57u
 xtest_rn   PLATE HIGH VREF 0    sg13_hv_nmos w=4u l=0.45u ng=1
 xtest_vn   PLATE LOW  VREF 0    sg13_hv_nmos w=4u l=0.45u ng=1
@@ -59,6 +60,11 @@ xsample_a FILT 0 cap_cmim w=81.6u l=81.6u
 xsample_b SAMPLE_B 0 cap_cmim w=81.6u l=81.6u
 xjoin_n   FILT FRST  SAMPLE_B 0    sg13_hv_nmos w=6u l=0.45u ng=2
 xjoin_p   FILT FRSTB SAMPLE_B AVDD sg13_hv_pmos w=15u l=0.45u ng=2
+
+* Out of reset the B cap sits behind the open join switches with no DC path, and the operating
+* point fails. 1 GOhm to VREF holds it at the reset level, and the cap couples into the loop only
+* through the open switches.
+rhold     SAMPLE_B VREF 1g
 
 .ends integrator_loop
 

@@ -71,9 +71,11 @@ The failures below were met in the channel benches.
    * - whole channel
      - The operating point failed to converge (NaN on every node), since the sample caps of the
        idle set and the switch nodes between open switches have no DC path.
-     - ``rshunt`` in the configuration's options. At 1 TOhm the test-mode frames still failed to
-       converge at fast_hot, so it is 100 GOhm, about 8 pA at VREF. Over a 5 us CDS interval that
-       is 0.3 mV at 133 fF, of the order of the switch junction leakage at 85 C.
+     - At first a 100 GOhm ``rshunt`` in the configuration's options. It drew about 8 pA from
+       each node near VREF, over a thousand times the reset switch's drain junction at 85 C, and
+       a 0 pC frame at 133 fF read 4.9 mV over a 10 us CDS interval. The channel benches now hold
+       the sample caps and the bus lines at 0 V for the operating point alone (``.ic``), and the
+       shunt is 1 POhm (section 3).
    * - whole channel
      - The co-simulation shim reported time reversals, since the analog solver rejected steps of
        up to 5 ns after the sequencer had already advanced.
@@ -119,3 +121,103 @@ The failures below were met in the channel benches.
    * - stability
      - A 1 GH choke across 133 fF resonated near 14 Hz and gave a false unity crossing.
      - A 1 PH choke puts the resonance far below the sweep.
+   * - stability
+     - With the 1 POhm shunt the operating point failed out of reset, since the second sample cap
+       sits behind the open join switches.
+     - 1 GOhm from that cap to VREF, which reaches the loop only through the open switches.
+   * - noise
+     - With the 1 POhm shunt the operating point failed, since in the tracking state the held
+       caps and the bus lines have no DC path, and the core's ports give none without loading the
+       tracked cap.
+     - The deck puts the 100 GOhm shunt back for itself. An AC analysis integrates no leakage,
+       and the shunt is noiseless.
+   * - injection
+     - The integrator started out of reset, so the summing node had no DC path at the operating
+       point.
+     - The bench starts in reset, as the sequencer does, with the A caps on the filter and the B
+       caps on it until 0.2 us.
+
+3. Leakage and switch charge
+============================
+
+The ``leakage`` bench gives the drain junction leakage of the reset switch at VREF, and the
+current that the simulator's shunt draws from a node at VREF. At 85 C the junction leaks 6.08 fA
+at typical, 6.16 fA at slow_cold and 6.08 fA at fast_hot. The shunt of 1 POhm draws 0.8 fA, so
+the summing node and the line behind it lose 1.6 fA to it, a quarter of the junction's own
+leakage. The ``injection`` bench integrates a 0 pC frame over its 10 us CDS interval, with the
+results in the following table (typical corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Set-up
+     - Offset at 133 fF
+     - Offset at 2 pF
+   * - 100 GOhm shunt
+     - 4.92 mV
+     - 0.356 mV
+   * - 1 POhm shunt
+     - 0.100 mV
+     - -0.003 mV
+   * - 1 POhm shunt, reset dummy
+     - 0.025 mV
+     - -0.001 mV
+
+The remaining offset follows the pedestal, as the tail of the reset transient would.
+
+At reset release the charge of the reset switch is integrated as the reset pedestal. At 2 pF the
+output must stay within 0.75 to 2.52 V, and the top of the range is VREF at 0.85 V plus 1.667 V
+for 3 pC on a bank at 0.9 of nominal (cap bcs). That leaves 3.3 mV for the pedestal. Without
+compensation the pedestal at 2 pF was 4.06 mV at fast_hot, the corner with cap bcs, so the output
+reached 2.521 V. A half-size dummy on the summing node, gated by RSTB, now takes the charge back.
+The pedestals are given in the following table. The figures without the dummy at slow_cold and
+fast_hot come from a copy of the bench's deck that holds the two integrators alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 133 fF, no dummy
+     - 133 fF, dummy
+     - 2 pF, no dummy
+     - 2 pF, dummy
+   * - typical
+     - 49.3 mV
+     - 10.1 mV
+     - 2.87 mV
+     - 0.25 mV
+   * - slow_cold
+     - 33.3 mV
+     - 4.47 mV
+     - 2.05 mV
+     - 0.10 mV
+   * - fast_hot
+     - 71.8 mV
+     - 19.6 mV
+     - 4.06 mV
+     - 0.56 mV
+
+The acquisition switches are T-gates. Near VREF only the NMOS conducts and near 2.5 V only the
+PMOS, so the step left on the 10 pF cap changes with the level. Its straight part is a gain error
+of about 0.13 %, which the two-point calibration removes. Its bow, taken from the line through
+0.8 and 2.5 V in % of the 1.5 V full scale, enters the nonlinearity, whose budget gives 0.04 % to
+the switches and the bus. The bow fits at each corner, so the switches carry no compensation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20
+
+   * - Corner
+     - Step from 0.8 to 2.5 V
+     - Bow
+   * - typical
+     - -0.03 to 2.12 mV
+     - 0.025 %
+   * - slow_cold
+     - 0.12 to 2.14 mV
+     - 0.032 %
+   * - fast_hot
+     - -0.25 to 2.28 mV
+     - 0.029 %

@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 270 1930 0 1 {name=l113 lab=IN}
 C {devices/lab_pin.sym} 270 1870 0 1 {name=l114 lab=VPRE}
 C {devices/lab_pin.sym} 230 1900 0 0 {name=l115 lab=RSTB}
 C {devices/lab_pin.sym} 270 1900 0 1 {name=l116 lab=AVDD}
-T {MRN, MRP: minimum T-gate, little junction on the input} 0 1950 0 0 0.2 0.2 {}
+T {MRN, MRP: input reset to VPRE, minimum size for little junction on the input. Only MRN conducts at VPRE, and MRP only couples its opposite gate edge into the input} 0 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1900 0 0 {name=MFN l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 1870 0 1 {name=l117 lab=OUT}
 C {devices/lab_pin.sym} 520 1930 0 1 {name=l118 lab=BUS}

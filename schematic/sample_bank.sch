@@ -81,7 +81,8 @@ C {sg13g2_pr/cap_cmim.sym} 1950 0 0 0 {name=CBAFT4 model=cap_cmim w=40.77e-6 l=4
 C {devices/lab_pin.sym} 1950 -30 0 1 {name=l37 lab=CAP_B_AFT}
 C {devices/lab_pin.sym} 1950 30 0 1 {name=l38 lab=VSS}
 T {acquisition switches} 0 200 0 0 0.2 0.2 {}
-T {MACQ*: Ron under 0.9k against the 25k filter, small gate area for little charge on 10 pF} 0 225 0 0 0.2 0.2 {}
+T {MACQ*: T-gates, Ron under 0.9k against the 25k filter, small gate area for little charge on 10 pF} 0 225 0 0 0.2 0.2 {}
+T {Only the NMOS conducts near VREF and only the PMOS near 2.5 V, so the held step rises from near 0 at VREF to about 2.1 mV at 2.5 V} 0 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MACQABEFN l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l41 lab=FILT}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l42 lab=CAP_A_BEF}

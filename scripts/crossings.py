@@ -10,7 +10,8 @@ import sys
 
 CHANNEL   = "signoff/channel.toml"
 CROSSINGS = "bench/crossings.toml"
-BLOCKS    = ["amplifier", "filter", "stability", "shifter", "memory", "settle", "startup"]
+BLOCKS    = ["amplifier", "filter", "stability", "shifter", "memory", "settle", "startup",
+             "injection"]
 
 # name, configuration, corner, settings for --at, benches
 CASES = [
