@@ -53,3 +53,9 @@ cbusn_idle BUSN_LOAD 0 3p
 cbusn_adc  BUSN_LOAD 0 2p
 cbusp_idle BUSP_LOAD 0 3p
 cbusp_adc  BUSP_LOAD 0 2p
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
+.include channel_hold.inc

@@ -5,6 +5,11 @@
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
 
+* In this state the held caps and the bus lines have no DC path, and the operating point fails
+* without a shunt on every node. 100 GOhm is put back for this deck alone, since an AC analysis
+* integrates no leakage and the shunt adds no noise.
+.option rshunt=1e11
+
 * The acquisition path is held in its after-tracking state: integrator out of reset at 133 fF,
 * the whole 200 kOhm filter, and the A after cap on the filter. The CDS weighting of the tracked
 * node's spectrum assumes that the before sample is taken once the reset transient has settled
