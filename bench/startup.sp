@@ -54,7 +54,7 @@ xzload_foln ZERO_FOLN  ZERO_FOLN  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 xzload_folp ZERO_FOLP  ZERO_FOLP  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 .ic v(xbias_zero.vn)=0 v(xbias_zero.vp)={vdd}
 
-.tran 1n {stop}
+.tran 10n {stop}
 
 .control
 set num_threads=1

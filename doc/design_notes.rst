@@ -191,8 +191,9 @@ The VREF charge over the full-scale slot read -0.02 fC co-simulated and -0.70 fC
 current alternates in sign from one time point to the next, by 80 to 500 nA, as trapezoidal
 integration rings, and its integral follows the time points.
 
-The replayed benches run with a 10 ns step limit, and start-up keeps 1 ns, since its settling
-time is read from the time points. Limits of 20 and 50 ns cut the linearity bench's CPU by 8 and
+The replayed benches run with a 10 ns step limit. Start-up reads its settling time from the
+time points, and at 10 ns it gave 0.158 us against 0.1595 us at 1 ns at typical, for 21 s of
+CPU instead of 101 s, so it runs at 10 ns too. Limits of 20 and 50 ns cut the linearity bench's CPU by 8 and
 18 % only and moved its reads by up to 40 uV. Even at 50 ns, about 7,900 of its 9,300 time
 points lie beyond the 1,400 that the limit alone would give, at the switching events where the
 limit does not bind.
