@@ -41,8 +41,8 @@ The ten findings of the first review are listed in the following table.
        at 3.0 V.
      - Blocks nonlinearity at a crossing
      - VREF is 0.8 V (0.75 to 0.85 V), so the top of the range is 2.52 V.
-     - Integrator gain against output level in the amplifier's block bench. The crossing run of
-       the ``linearity`` bench (ss, 0 C, 3.0 V, passives bcs, VREF 0.85 V) is not run yet.
+     - Integrator gain against output level in the ``amplifier`` bench, and the ``linearity``
+       bench at the crossing ss, 0 C, 3.0 V, passives bcs, VREF 0.85 V in ``make crossings``.
    * - R3
      - Follower current too small for slew and bandwidth at slow_cold, so the precharge could
        end short.
@@ -55,7 +55,8 @@ The ten findings of the first review are listed in the following table.
      - The bias currents had no path into the integrator and the readout core.
      - Blocks the chain bench
      - IB_INT and IB_CAS on charge_integrator, IB_FOLN and IB_FOLP on readout_core.
-     - ``chain`` bench elaborates the whole channel. LVS of the drawn core is not built yet.
+     - ``chain`` bench elaborates the whole channel, and LVS of the drawn core in
+       ``signoff/core.toml`` matches its ports.
    * - R5
      - SBEF timing ignored the integrator's closed-loop output resistance, so the before sample
        caught part of the reset noise.
@@ -134,3 +135,92 @@ The four cases of the second reading are listed in the following table.
      - The before switch closes only from IRST rise to the first SBEF fall, and later SBEF
        pulses are ignored until the next IRST rise.
      - Sequencer logic. Its case in the self-checking bench is not built yet.
+
+4. Review of the first landing
+==============================
+
+The first whole channel was read and rerun as a whole, and nine more findings came of it. They
+are listed in the following table. Figures are from ``signoff sim`` runs of the named bench at
+the typical corner unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - With the start-up device cut, the bias stayed at 24 pA and the start-up row still passed,
+       since settling was taken against whatever final value the bias reached.
+     - The ``startup`` bench judges the final current against a window of 5 to 15 uA around the
+       10 uA design and prints 1000 us outside it. A third bias generator starts from zero current
+       with AVDD already up.
+     - The planted fault ``tests/faults/startup_kick_gate.patch`` (start-up device gate on VSS)
+       must fail the bias_startup row in the ``faults`` check of ``signoff run``.
+   * - R12
+     - Each set had its own offset in the linearity fit, which absorbed part of a bow, and the
+       charges rose in order, so lag hid in the gain.
+     - One straight line through every point after each set's pedestal, taken from its own
+       zero-charge frames in the same run. The ``linearity`` bench runs 1.5, 0.5, 3, 0, 0, 0, 0,
+       2.5, 2 and 1 pC on A and B in turn.
+     - ``tests/test_measure.py``: a known bow over interleaved sets in both orders, a set pedestal
+       that is no nonlinearity, a set without a zero frame that fails.
+   * - R13
+     - The ripple bench stepped the supply's mean when a window opened, saw two sampling phases,
+       took the before sample after 1.2 tau and never rippled VSS. AVDD moved the CDS output by
+       2.47 mV at slow_cold.
+     - A zero-mean 20 mV square, opened a frame before the first judged sample, with four
+       sampling phases (0, 10, 20 and 30 ns, after sample half a period later) and one at equal
+       phase, on AVDD, DVDD and VSS in turn, with the opening and sampled parts printed apart and
+       SBEF 7.5 us after IRST falls. The AVDD path was the PMOS halves of the switches that sit at
+       VREF (the reset switch, the bank's and test plate's VREF switches), whose wells and gates on
+       AVDD coupled into the summing node and plates; they are gone. VSS reached the summing node
+       through the input pair's cascode gates.
+     - ``ripple`` bench (RIPPLE_RESULT)
+   * - R14
+     - A bus that crossed into the 1 mV band during precharge and left it at the connect passed
+       the settling row.
+     - ``model/measure.py settle`` takes the settling time from the waveform, checks the error at
+       the read and finds the last exit from the band from both sides.
+     - ``tests/test_settle.py``: a made waveform with the bus off at the read must fail.
+   * - R15
+     - The notes quoted block figures that no bench made, and the R5 residue was read on the
+       integrator output.
+     - Block benches ``amplifier`` (gain against output level at 3.0 V), ``filter`` (filter and
+       bypass resistances), ``shifter`` (edges, idle current, both latch starts with DVDD absent,
+       DVDD 1.08 V against AVDD 3.6 V). The follower's bandwidth and input capacitance are in
+       ``stability`` and its slew in ``settle``. The residue is v(after cap) - v(integrator
+       output) at SAFT fall.
+     - The benches named, in CI. ``testgain`` prints the residue (-0.83 to -0.31 mV).
+   * - R16
+     - The PMOS halves of several T-gates are off at 0.8 V, so the comments were wrong and the
+       reset switch's whole charge landed on the summing node.
+     - The switches at VREF are NMOS alone, the comments say what each half does, and a half-size
+       dummy on the summing node takes back the reset switch's charge (reset pedestal at 2 pF
+       from 4.06 to 0.56 mV at fast_hot, which keeps the top of the range under 2.52 V).
+     - ``injection`` bench: reset pedestal at 133 fF and 2 pF, acquisition switch step against
+       level and its bow (0.025 to 0.032 % over the corners, against 0.04 % budgeted).
+   * - R17
+     - The memory and settle benches drove the core with ideal complements, the bridge drove
+       1.2 V at every corner, the power figure left out the sequencer and the noise bench's choke
+       was not declared.
+     - Every core control in ``memory`` and ``settle`` passes a kit buffer and a level shifter.
+       The bridge drives {dvdd}. ``power`` adds an estimate of the synthesised sequencer's power
+       (OpenSTA, 100 MHz, named as an estimate). ``noise`` prints the choke's share of the CDS
+       variance.
+     - ``power`` (3.135 mW, 0.389 mW of it the logic estimate), ``noise`` (choke share 0.003 %).
+   * - R18
+     - The 100 GOhm shunt drew about 8 pA from each undriven node near VREF, and a 0 pC frame at
+       133 fF read 4.9 mV over 10 us.
+     - The shunt is 1 POhm, 0.8 fA at VREF against the reset switch junction's 6.1 fA at 85 C.
+       The channel benches hold the sample caps and bus lines for the operating point alone.
+     - ``leakage`` bench (junction and shunt currents), ``injection`` bench (0 pC frame at
+       133 fF over 10 us: 0.025 mV).
+   * - R19
+     - CI took 196 CPU minutes.
+     - Replayed sequencer outputs in every channel bench but chain, two co-simulated frames in
+       chain, the pedestal on the readout core, a leaner level shifter, 10 ns step limits where
+       no figure needs 1 ns.
+     - The CI log prints each run's CPU time and their sum (CPU_RESULT).
