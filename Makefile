@@ -100,8 +100,8 @@ build/netlist/channel_driven.spice: netlist/channel.spice bench/channel_driven.p
 # Simulation and checks
 # ----------------------------------------------------------------------------
 
-sim: netlist rtl
-	@echo "sim: the whole channel at typical, about 3 minutes"
+sim: netlist rtl layout
+	@echo "sim: the whole channel at typical, about 4 CPU minutes"
 	signoff sim signoff/channel.toml chain --corner typical
 
 test:
