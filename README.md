@@ -61,9 +61,18 @@ from -0.044 to 0.042 mV. The CI run took 2,039 s of wall time on 8 cores.
 `make sim` runs the whole channel at the typical corner and prints its CDS output for 1 pC at the
 2 pF setting, on both sample sets.
 
-`make check` netlists the leaf cells, compiles the sequencer, runs the project's tests and then
-`signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls
-`make check`.
+`make check` netlists the leaf cells, draws and extracts the readout core, compiles the sequencer
+and records its outputs for the replayed benches, runs the project's tests and then `signoff run`
+on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs, calls `make check` and
+prints the CPU time of every ngspice run and their sum.
+
+Three targets run outside CI and write what they found into `doc/`.
+
+| Target | Runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the plan's crossings of the corners, into `doc/crossings.rst` |
+| `make replay-check` | chain co-simulated and replayed, to compare their reads |
+| `make plot` | the layout picture `doc/readout_core.png` |
 
 ## Tools
 
@@ -72,14 +81,18 @@ The project needs these tools on the path.
 | Tool | Use |
 |---|---|
 | xschem | netlists the leaf cells with the kit's set-up |
+| Magic | draws and extracts readout_core from `layout/readout_core.tcl` |
+| KLayout Python module (`$PYTHON_EXE`) | marks the rppd bodies in the GDS, draws the layout picture |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 | runs the sequencer inside ngspice, and records its outputs for the other benches |
+| Yosys and OpenSTA | the sequencer's power estimate in the power bench |
 | signoff | the project's sign-off |
 | Python 3 with numpy, scipy, pytest, matplotlib | figures from bench data, tests |
 
 The kit is IHP SG13G2 under `$PDK_ROOT`. `signoff` judges every row of the specification at each
-corner. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that
-every failure stands on the pending list below.
+corner, and DRC, LVS and the extracted memory row of the drawn core. Only SIGNOFF PASS, the last
+line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure stands on the pending
+list below.
 
 ## Pending
 
@@ -92,9 +105,11 @@ its reason. CI prints it.
 |---|---|
 | schematic/ | xschem leaf cells |
 | netlist/ | charge_integrator, readout_core and channel (SPICE) |
+| layout/ | Magic script of readout_core and its GDS helpers |
 | rtl/ | sequencer |
 | bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
-| model/ | figures from bench data files |
-| signoff/ | configuration, locked limits, pending list |
-| doc/ | design review table, design notes |
-| tests/ | tests of the measurement code and the sequencer recorder |
+| model/ | figures from bench data files, the sequencer's power estimate |
+| scripts/ | CPU report, crossings run, README results table |
+| signoff/ | configurations, locked limits, pending list |
+| doc/ | design review table, design notes, crossings, layout picture |
+| tests/ | tests of the measurement code, scripts and recorder, planted faults |
