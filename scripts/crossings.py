@@ -20,6 +20,7 @@ CASES = [
     ("ff, 85 C, 3.0 V",                   CHANNEL,   "fast_hot",      ["vdd=3.0"],    BLOCKS),
     ("ss, 0 C, 3.0 V, passives bcs",      CROSSINGS, "slow_cold_bcs", [],             BLOCKS),
     ("ss, 0 C, 3.0 V, passives bcs, VREF 0.85 V", CROSSINGS, "slow_cold_bcs", ["vref=0.85"], ["linearity"]),
+    ("ff, 85 C, 3.0 V",                   CHANNEL,   "fast_hot",      ["vdd=3.0"],    ["linearity"]),
     ("shifter, ff, 85 C, AVDD 3.6 V, DVDD 1.08 V", CHANNEL, "fast_hot",  ["dvdd=1.08"],  ["shifter"]),
     ("shifter, ss, 0 C, AVDD 3.6 V, DVDD 1.08 V",  CHANNEL, "slow_cold", ["vdd=3.6"],    ["shifter"]),
 ]
