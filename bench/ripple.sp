@@ -22,10 +22,7 @@ vdvdd     DVDD_SRC 0 {dvdd}
 rdvdd     DVDD_SRC DVDD_DEC 0.5
 cdvdd     DVDD_DEC 0 100n
 
-* Package and bond wire, with each ripple source on the chip side of its decoupling
-bavdd_ripple AVDD_PIN AVDD_DEC V = v(SQUARE) * v(AVDD_WINDOW)
-bdvdd_ripple DVDD_PIN DVDD_DEC V = v(SQUARE) * v(DVDD_WINDOW)
-bvss_ripple  VSS_PIN  0        V = v(SQUARE) * v(VSS_WINDOW)
+* Package and bond wire, with each ripple source (below) on the chip side of its decoupling
 rpin_avdd AVDD_PIN AVDD 0.5
 rpin_dvdd DVDD_PIN DVDD 0.5
 rpin_vss  VSS_PIN  VSS  0.5
@@ -49,18 +46,30 @@ vtest_pin VTEST_DEC VTEST 0
 * Ripple
 * ----------------------------------------------------------------------------
 
-* A zero-mean 20 mV square. Each window opens after the read in the slot of its supply's
-* opening frame, more than a frame before its first judged sample, and closes after its last
-* frame is read.
-.param window_delay=1.6u
-.param avdd_open={start2+window_delay}  avdd_close={start8+window_delay}
-.param dvdd_open={start8+window_delay}  dvdd_close={start14+window_delay}
-.param vss_open={start14+window_delay}  vss_close={start20+window_delay}
+* A zero-mean 20 mV square that rises at each whole period of the run and falls half a period
+* later. Each window opens on a period after the read in the slot of its supply's opening frame,
+* more than a frame before its first judged sample, and closes on a period after its last frame
+* is read.
+.param ripple=0.01 period=100n window_delay=1.6u
+.param avdd_open={period*ceil((start2+window_delay)/period)}
+.param avdd_close={period*ceil((start8+window_delay)/period)}
+.param dvdd_open={avdd_close}
+.param dvdd_close={period*ceil((start14+window_delay)/period)}
+.param vss_open={dvdd_close}
+.param vss_close={period*ceil((start20+window_delay)/period)}
+.param avdd_periods={floor((avdd_close-avdd_open)/period+0.5)}
+.param dvdd_periods={floor((dvdd_close-dvdd_open)/period+0.5)}
+.param vss_periods={floor((vss_close-vss_open)/period+0.5)}
 
-vsquare     SQUARE      0 PULSE(-0.01 0.01 0 2n 2n 48n 100n)
-vavdd_window AVDD_WINDOW 0 PWL(0 0 {avdd_open} 0 {avdd_open+1n} 1 {avdd_close} 1 {avdd_close+1n} 0)
-vdvdd_window DVDD_WINDOW 0 PWL(0 0 {dvdd_open} 0 {dvdd_open+1n} 1 {dvdd_close} 1 {dvdd_close+1n} 0)
-vvss_window  VSS_WINDOW  0 PWL(0 0 {vss_open} 0 {vss_open+1n} 1 {vss_close} 1 {vss_close+1n} 0)
+* Each square is two pulse trains in series, high for the first half of each period and low
+* for the second, with a pulse count. It is thus zero outside its window and puts no breakpoint
+* there, which a square gated by a window would put over the whole run.
+vavdd_ripple_high AVDD_RIPPLE AVDD_DEC    PULSE(0 {ripple}  {avdd_open}          2n 2n 48n {period} {avdd_periods})
+vavdd_ripple_low  AVDD_PIN    AVDD_RIPPLE PULSE(0 {-ripple} {avdd_open+period/2} 2n 2n 48n {period} {avdd_periods})
+vdvdd_ripple_high DVDD_RIPPLE DVDD_DEC    PULSE(0 {ripple}  {dvdd_open}          2n 2n 48n {period} {dvdd_periods})
+vdvdd_ripple_low  DVDD_PIN    DVDD_RIPPLE PULSE(0 {-ripple} {dvdd_open+period/2} 2n 2n 48n {period} {dvdd_periods})
+vvss_ripple_high  VSS_RIPPLE  0           PULSE(0 {ripple}  {vss_open}           2n 2n 48n {period} {vss_periods})
+vvss_ripple_low   VSS_PIN     VSS_RIPPLE  PULSE(0 {-ripple} {vss_open+period/2}  2n 2n 48n {period} {vss_periods})
 
 * ----------------------------------------------------------------------------
 * Data line and bus
@@ -86,7 +95,10 @@ xdut AVDD DVDD VSS IN VREF VPRE VTEST BUSN BUSP
 + L_ACQ_B_AFT L_FOL_RESET_N L_FOL_SEL_A L_FOL_SEL_B L_FOL_BUS L_CAP_BUS_A
 + L_CAP_BUS_B L_PLATE_TEST L_PLATE_REF_N channel_driven
 
-.tran 10n {stop}
+* The ripple's edges and the shifters' switching set the time steps, so a 40 ns step limit in
+* place of the 10 ns that the print step implies saves little. At typical it moved no figure by
+* more than 0.002 mV against a 10 ns limit.
+.tran 10n {stop} 0 40n
 
 .control
 set num_threads=1

@@ -29,6 +29,7 @@ module ripple_controls;
     localparam int INTERVAL    = 5000;    // CDS interval, whole periods
     localparam int RELEASE     = 200;     // RST_N release
     localparam int FIRST       = 500;     // first IRST rise
+    localparam int STOP_DELAY  = 600;     // RD_EN rise to the end of the run, past the last window
 
     // Phase of each frame's SBEF fall in the ripple period, -1 where any phase will do, and
     // half a period added to the interval where the frame samples opposite levels
@@ -132,7 +133,7 @@ module ripple_controls;
                 #(100) rd_en = 1'b0;
             end
             if (k == FRAMES - 1) begin
-                #(frame_start[k] + READ_DELAY + 1000 - $time) write_record();
+                #(frame_start[k] + READ_DELAY + STOP_DELAY - $time) write_record();
                 $finish;
             end
             #(sample_before[k] - $time) sbef = 1'b0;

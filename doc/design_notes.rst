@@ -28,6 +28,15 @@ is named.
      - The cascode bias diodes put the fold nodes at 0.22 to 0.58 V and the top mirror at 0.14 V.
      - The cascode bias diodes were resized, so the fold nodes sit near 0.4 V and the top mirror
        near 0.25 V.
+   * - integrator_amplifier
+     - The pair cascodes had their gates on VSS, so the pair's drains followed VSS and the
+       summing-node device's gate-drain capacitance carried VSS into the summing node. Out of
+       reset at 133 fF, with a 1 GH choke across the feedback and no filter, the output moved
+       1.40 V per volt of VSS at 1 kHz and 0.92 at 10 MHz.
+     - The gates sit on VSS through 1 MOhm of rhigh and on the reference input through 2 pF, so
+       above about 80 kHz they follow VREF. The same run gives 0.14 at 10 MHz and still 1.40 at
+       1 kHz. The resistor adds about 50 e rms in quadrature to the noise figure (631.9 to 633.8 e
+       at typical), and gain and phase margin are unchanged.
    * - bias_generator
      - The first rppd length gave 10.7 uA.
      - A 73 um body gives 10.0 uA.
@@ -98,6 +107,24 @@ The failures below were met in the channel benches.
        whose before sample follows within about one tau_total caught the settling as a shift.
      - The frame in which the AVDD window closes is not judged. The first frame of each window
        still sees the window open 0.9 us before its before sample.
+   * - ripple
+     - The window-gated square kept its breakpoints over the whole run, and the run took 1,292 s
+       of CPU at typical.
+     - Each square is two pulse trains with a count, so it exists only inside its window, and the
+       step limit is 40 ns. At typical the run takes 1,244 s and moves no figure by more than
+       0.002 mV against a 10 ns limit. The ripple's edges cost about 30 time points a period at
+       any step limit, and the channel about 4.6 ms a Newton iteration, so the bench stays far
+       over its 8 CPU minutes.
+   * - ripple
+     - VSS ripple moves the CDS output by -7.0 to 5.9 mV at typical and -9.0 to 9.4 mV at
+       slow_cold. In reset the integrator drives both caps of its set through the filter's
+       bypass, and their bottom plates sit on VSS, so the output and the summing node carry the
+       ripple (0.2 V per volt at 10 MHz). When the reset opens, the 30 pF line keeps the summing
+       node's ripple of that instant, and the loop moves that charge onto Cf. The output then
+       carries a pedestal of up to about 0.4 V at 133 fF, which is still settling at the before
+       sample.
+     - Not mended yet. With the integrator reset released 100 ns after the bypass opens (a
+       sequencer variant outside the project), the same bench gives 0.05 to 1.82 mV at typical.
    * - pedestal
      - Five of twenty mismatch samples still stopped on "timestep too small" at a shifter's
        switching, since the shifter's latch and driver nodes had no capacitance but the devices'.
