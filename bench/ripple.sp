@@ -98,6 +98,12 @@ xdut AVDD DVDD VSS IN VREF VPRE VTEST BUSN BUSP
 * The ripple's edges and the shifters' switching set the time steps, so a 40 ns step limit in
 * place of the 10 ns that the print step implies saves little. At typical it moved no figure by
 * more than 0.002 mV against a 10 ns limit.
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
+.include channel_hold.inc
+
 .tran 10n {stop} 0 40n
 
 .control

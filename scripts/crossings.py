@@ -15,6 +15,9 @@ BLOCKS    = ["amplifier", "filter", "stability", "shifter", "memory", "settle", 
 
 # name, configuration, corner, settings for --at, benches
 CASES = [
+    ("typical",                           CHANNEL,   "typical",       [],             ["injection"]),
+    ("slow_cold",                         CHANNEL,   "slow_cold",     [],             ["injection"]),
+    ("fast_hot",                          CHANNEL,   "fast_hot",      [],             ["injection"]),
     ("ss, 85 C, 3.0 V",                   CHANNEL,   "slow_cold",     ["temp=85"],    BLOCKS),
     ("ff, 0 C, 3.6 V",                    CHANNEL,   "fast_hot",      ["temp=0"],     BLOCKS),
     ("ff, 85 C, 3.0 V",                   CHANNEL,   "fast_hot",      ["vdd=3.0"],    BLOCKS),
@@ -55,7 +58,8 @@ def write(path, commit, results):
         "=========",
         "",
         f"Each block's shortest bench was run once at each crossing below, at commit {commit}, outside",
-        "CI. Every line that each run printed is given as it came, rows met or missed alike.",
+        "CI. The injection bench, which CI does not run, was also run at the three corners. Every line",
+        "that each run printed is given as it came, rows met or missed alike.",
         "",
     ]
     for name, bench, words, code, lines in results:
