@@ -128,6 +128,27 @@ The failures below were met in the channel benches.
        sample.
      - Not mended yet. With the integrator reset released 100 ns after the bypass opens (a
        sequencer variant outside the project), the same bench gives 0.05 to 1.82 mV at typical.
+   * - memory (drawn core)
+     - On the drawn core alone the memory row failed, although met, because its deck held the
+       bias generators and level shifters, which have no layout.
+     - The core's own deck, ``core_memory.sp``, feeds the followers 7.5 uA each, 0.75 of the
+       design current as at slow_cold, and drives the switches from AVDD-level bench edges through
+       100 Ohm. The channel's ``memory`` deck keeps the bias generators and shifters.
+   * - settle, testgain, noise
+     - The extracted core is flat, so probes of the schematic's inner nets
+       (``xbank.cap_a_aft``) found no vector and the runs were void.
+     - The probes name the extracted nets (``xbank_cap_a_aft``).
+   * - chain
+     - Eight co-simulated frames with a 1 ns step limit took 693 s of CPU at typical, over the
+       10 minutes allowed to one run.
+     - Chain co-simulates the two frames that give the CDS output on each set. The lag after full
+       scale is read in the replayed ``linearity`` frames, 253 s and 280 s of CPU at typical.
+   * - linearity
+     - With the lag baseline on A acquired while B read out 1.25 V, the lag read 0.52 mV at
+       typical. A read of one set moves the other set's acquisition by about -0.4 mV per volt
+       read, which the nonlinearity figure carries.
+     - The lag frame and its baseline are both acquired while an empty B frame is read, and the
+       lag reads 0.0003 mV.
    * - pedestal
      - Five of twenty mismatch samples still stopped on "timestep too small" at a shifter's
        switching, since the shifter's latch and driver nodes had no capacitance but the devices'.
