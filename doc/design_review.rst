@@ -176,9 +176,12 @@ the typical corner unless a corner is named.
        phase, on AVDD, DVDD and VSS in turn, with the opening and sampled parts printed apart and
        SBEF 7.5 us after IRST falls. The AVDD path was the PMOS halves of the switches that sit at
        VREF (the reset switch, the bank's and test plate's VREF switches), whose wells and gates on
-       AVDD coupled into the summing node and plates; they are gone. VSS reached the summing node
-       through the input pair's cascode gates.
-     - ``ripple`` bench (RIPPLE_RESULT)
+       AVDD coupled into the summing node and plates. They are gone, and AVDD and DVDD now meet
+       the row. The input pair's cascode gates, which carried VSS into the summing node, follow
+       VREF above 80 kHz. VSS still misses the row, through the ripple that the line keeps on the
+       summing node when the reset opens; releasing the reset after the bypass opens is the
+       measured remedy, not yet in the sequencer.
+     - ``ripple`` bench. The VSS miss stands on the pending list with its figures and attempts.
    * - R14
      - A bus that crossed into the 1 mV band during precharge and left it at the connect passed
        the settling row.
