@@ -33,10 +33,13 @@ is named.
        summing-node device's gate-drain capacitance carried VSS into the summing node. Out of
        reset at 133 fF, with a 1 GH choke across the feedback and no filter, the output moved
        1.40 V per volt of VSS at 1 kHz and 0.92 at 10 MHz.
-     - The gates sit on VSS through 1 MOhm of rhigh and on the reference input through 2 pF, so
-       above about 80 kHz they follow VREF. The same run gives 0.14 at 10 MHz and still 1.40 at
-       1 kHz. The resistor adds about 50 e rms in quadrature to the noise figure (631.9 to 633.8 e
-       at typical), and gain and phase margin are unchanged.
+     - Not mended. Gates on VSS through 1 MOhm of rhigh and on the reference input through 2 pF
+       followed VREF above about 80 kHz, and the same run gave 0.14 at 10 MHz and still 1.40 at
+       1 kHz, with gain and phase margin unchanged and 50 e rms added in quadrature to the noise.
+       The ripple bench's VSS figures did not improve, since the main VSS path lies elsewhere
+       (see the ripple rows below), and the channel's start-up transient then stopped on
+       "timestep too small" at ff, 0 C and at ss, 0 C with passives bcs, so the gates are on VSS
+       again.
    * - bias_generator
      - The first rppd length gave 10.7 uA.
      - A 73 um body gives 10.0 uA.

@@ -177,10 +177,11 @@ the typical corner unless a corner is named.
        SBEF 7.5 us after IRST falls. The AVDD path was the PMOS halves of the switches that sit at
        VREF (the reset switch, the bank's and test plate's VREF switches), whose wells and gates on
        AVDD coupled into the summing node and plates. They are gone, and AVDD and DVDD now meet
-       the row. The input pair's cascode gates, which carried VSS into the summing node, follow
-       VREF above 80 kHz. VSS still misses the row, through the ripple that the line keeps on the
-       summing node when the reset opens; releasing the reset after the bypass opens is the
-       measured remedy, not yet in the sequencer.
+       the row. VSS still misses it, mainly through the ripple that the line keeps on the summing
+       node when the reset opens. Releasing the reset after the bypass opens is the measured
+       remedy, not yet in the sequencer. A filter on the input pair's cascode gates cut a smaller
+       path at 10 MHz but left the row missed and stopped the start-up transient at two
+       crossings, so it was taken out.
      - ``ripple`` bench. The VSS miss stands on the pending list with its figures and attempts.
    * - R14
      - A bus that crossed into the 1 mV band during precharge and left it at the connect passed

@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} 780 90 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 780 120 0 1 {name=l8 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 120 0 0 {name=M18 w=200u l=0.5u ng=8 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 150 0 1 {name=l9 sig_type=std_logic lab=FOLDP}
-C {devices/lab_pin.sym} 1100 120 0 0 {name=l10 sig_type=std_logic lab=CASCODE_GATE}
+C {devices/lab_pin.sym} 1100 120 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1140 90 0 1 {name=l11 sig_type=std_logic lab=CASCP}
 C {devices/lab_pin.sym} 1140 120 0 1 {name=l12 sig_type=std_logic lab=TAIL}
-T {M18: pair cascodes, lift the fold node resistance} 1060 30 0 0 0.2 0.2 {}
+T {M18: pair cascodes, gate on VSS, lift the fold node resistance} 1060 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 120 0 0 {name=M19 w=200u l=0.5u ng=8 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1500 150 0 1 {name=l13 sig_type=std_logic lab=FOLDN}
-C {devices/lab_pin.sym} 1460 120 0 0 {name=l14 sig_type=std_logic lab=CASCODE_GATE}
+C {devices/lab_pin.sym} 1460 120 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1500 90 0 1 {name=l15 sig_type=std_logic lab=CASCN}
 C {devices/lab_pin.sym} 1500 120 0 1 {name=l16 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1840 120 0 0 {name=M3 w=120u l=2u ng=12 model=sg13_hv_pmos spiceprefix=X}
@@ -130,12 +130,3 @@ C {sg13g2_pr/cap_cpara.sym} 1120 1080 0 0 {name=C2 C=5f model=cparasitic spicepr
 C {devices/lab_pin.sym} 1120 1050 0 1 {name=l79 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1120 1110 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {C2: estimated wire load on the output} 1060 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1480 1080 0 0 {name=R1 w=0.5u l=170u model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {devices/lab_pin.sym} 1480 1050 0 1 {name=l81 sig_type=std_logic lab=CASCODE_GATE}
-C {devices/lab_pin.sym} 1480 1110 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {R1: 1 Mohm, holds the cascode gates at VSS at DC} 1420 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 1080 0 0 {name=C3 w=36.5u l=36.5u model=cap_cmim m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1050 0 1 {name=l83 sig_type=std_logic lab=CASCODE_GATE}
-C {devices/lab_pin.sym} 1840 1110 0 1 {name=l84 sig_type=std_logic lab=INP}
-T {C3: 2 pF to INP, so the cascode gates and the pair's drains follow VREF, not VSS,
-above 80 kHz. Top plate on the gates, bottom plate's substrate load on VREF} 1780 960 0 0 0.2 0.2 {}

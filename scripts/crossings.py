@@ -15,12 +15,12 @@ BLOCKS    = ["amplifier", "filter", "stability", "shifter", "memory", "settle", 
 
 # name, configuration, corner, settings for --at, benches
 CASES = [
-    ("typical",                           CHANNEL,   "typical",       [],             ["injection"]),
-    ("slow_cold",                         CHANNEL,   "slow_cold",     [],             ["injection"]),
-    ("fast_hot",                          CHANNEL,   "fast_hot",      [],             ["injection"]),
-    ("ss, 85 C, 3.0 V",                   CHANNEL,   "slow_cold",     ["temp=85"],    BLOCKS),
-    ("ff, 0 C, 3.6 V",                    CHANNEL,   "fast_hot",      ["temp=0"],     BLOCKS),
-    ("ff, 85 C, 3.0 V",                   CHANNEL,   "fast_hot",      ["vdd=3.0"],    BLOCKS),
+    ("typical",                           CROSSINGS, "typical",       [],             ["injection"]),
+    ("slow_cold",                         CROSSINGS, "slow_cold",     [],             ["injection"]),
+    ("fast_hot",                          CROSSINGS, "fast_hot",      [],             ["injection"]),
+    ("ss, 85 C, 3.0 V",                   CROSSINGS, "slow_cold",     ["temp=85"],    BLOCKS),
+    ("ff, 0 C, 3.6 V",                    CROSSINGS, "fast_hot",      ["temp=0"],     BLOCKS),
+    ("ff, 85 C, 3.0 V",                   CROSSINGS, "fast_hot",      ["vdd=3.0"],    BLOCKS),
     ("ss, 0 C, 3.0 V, passives bcs",      CROSSINGS, "slow_cold_bcs", [],             BLOCKS),
     ("ss, 0 C, 3.0 V, passives bcs, VREF 0.85 V", CROSSINGS, "slow_cold_bcs", ["vref=0.85"], ["linearity"]),
     ("ff, 85 C, 3.0 V",                   CHANNEL,   "fast_hot",      ["vdd=3.0"],    ["linearity"]),
