@@ -68,9 +68,9 @@ doc/readout_core.png: build/layout/readout_core.gds layout/plot_layout.py
 
 # The wrapper goes first, so its timescale sets the simulation's precision.
 
-# Every channel bench but chain replays a record of the sequencer's outputs, which its schedule
-# draws from rtl/sequencer.sv in Icarus.
-SCHEDULES := linearity testgain power startup chain_replay
+# Every channel bench replays a record of the sequencer's outputs, which its schedule draws from
+# rtl/sequencer.sv in Icarus. Only chain_cosim, outside CI, runs the sequencer inside ngspice.
+SCHEDULES := chain linearity testgain power startup
 RECORDS   := $(SCHEDULES:%=build/%_record.inc)
 
 rtl: build/sequencer.vvp build/ripple_controls.inc build/netlist/channel_driven.spice $(RECORDS)
@@ -124,8 +124,8 @@ crossings: netlist rtl layout
 # Outside CI. The two benches print the same figures, whose difference shows how closely the
 # replayed sequencer record stands in for the co-simulation.
 replay-check: netlist rtl layout
-	@echo "replay-check: chain co-simulated and replayed at typical, about 20 CPU minutes on 2 cores"
-	signoff sim bench/replay_check.toml chain chain_replay --corner typical -j 2
+	@echo "replay-check: chain replayed and co-simulated at typical, about 6 CPU minutes on 2 cores"
+	signoff sim bench/replay_check.toml chain chain_cosim --corner typical -j 2
 
 clean:
 	rm -rf build

@@ -4,35 +4,33 @@
 
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
-.include ../netlist/channel.spice
+.include ../build/netlist/channel_driven.spice
+.include ../build/chain_record.inc
 .include channel_bench.inc
-.include channel_pins.inc
-.include channel_frames.inc
+.include channel_replay.inc
 .include channel_static.inc
 
-* ----------------------------------------------------------------------------
-* Frame timing
-* ----------------------------------------------------------------------------
-
-.param t0=0.5u tf=8.5u
-.param t_sbef=3u t_saft=3.1u t_read=1.2u t_charge=3.6u t_cds=5u
-.param cf_code=15 bw_code=0 test_code=0 vtest_step=0
+* The frame timing is that of chain_schedule.sv, whose record gives the times startN of each
+* IRST rise and trackN of each SAFT rise.
+.param vtest_step=0
 
 * ----------------------------------------------------------------------------
 * Pixel charge
 * ----------------------------------------------------------------------------
 
-* Frames 0 and 1 carry 1 pC each, on A and then on B, and frame 2 only reads B. The pixel
-* source returns to zero while the next frame's integrator is in reset. The lag after a
-* full-scale frame is read in the linearity bench, whose frames are replayed.
+* Frames 0 and 1 carry 1 pC each, on A and then on B, 0.5 us after the after caps start to
+* track. The pixel source returns to zero while the next frame's integrator is in reset.
+.param arrival=0.5u
 vpixel PIXEL 0 PWL(0 0
-+ {t0+0*tf+t_charge} 0 {t0+0*tf+t_charge+0.2u} -1 {t0+1*tf+0.2u} -1 {t0+1*tf+0.4u} 0
-+ {t0+1*tf+t_charge} 0 {t0+1*tf+t_charge+0.2u} -1 {t0+2*tf+0.2u} -1 {t0+2*tf+0.4u} 0)
++ {track0+arrival} 0 {track0+arrival+0.2u} -1 {start1+0.2u} -1 {start1+0.4u} 0
++ {track1+arrival} 0 {track1+arrival+0.2u} -1 {start2+0.2u} -1 {start2+0.4u} 0)
+
+.tran 10n {stop}
 
 .control
 set num_threads=1
 save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b) i(vref_pin)
-tran 1n 19.2u
+run
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------

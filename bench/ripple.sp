@@ -52,11 +52,11 @@ vtest_pin VTEST_DEC VTEST 0
 * is read.
 .param ripple=0.01 period=100n window_delay=1.6u
 .param avdd_open={period*ceil((start2+window_delay)/period)}
-.param avdd_close={period*ceil((start8+window_delay)/period)}
+.param avdd_close={period*ceil((start7+window_delay)/period)}
 .param dvdd_open={avdd_close}
-.param dvdd_close={period*ceil((start14+window_delay)/period)}
+.param dvdd_close={period*ceil((start12+window_delay)/period)}
 .param vss_open={dvdd_close}
-.param vss_close={period*ceil((start20+window_delay)/period)}
+.param vss_close={period*ceil((start17+window_delay)/period)}
 .param avdd_periods={floor((avdd_close-avdd_open)/period+0.5)}
 .param dvdd_periods={floor((dvdd_close-dvdd_open)/period+0.5)}
 .param vss_periods={floor((vss_close-vss_open)/period+0.5)}
@@ -118,9 +118,9 @@ let cds = v(busp) - v(busn)
 
 * Frame k acquires on A when k is even and is read in the slot of frame k + 1, 3 ns before
 * its capacitor leaves the bus.
-let read = vector(20)
+let read = vector(17)
 let k = 0
-while k < 20
+while k < 17
   let fall = floor(k / 2) + 1
   if k - 2 * floor(k / 2) = 0
     meas tran leave when v(xdut.cap_bus_a)=1.5 fall=$&fall
@@ -137,80 +137,47 @@ end
 * Shift against the reference of the same set
 * ----------------------------------------------------------------------------
 
-* Frames 0 and 1 carry no ripple. The same-level frame of each supply holds only the part that
-* does not flip with the ripple's sign, and each opposite-level frame adds its sampled part.
-let shift = vector(20)
+* Frames 0 and 1 carry no ripple. The opening frame of each supply shows the step part, what
+* the window's opening leaves, and the four frames after it the sampled ripple.
+let shift = vector(17)
 let k = 2
-while k < 20
+while k < 17
   let shift[k] = read[k] - read[k - 2 * floor(k / 2)]
   let k = k + 1
 end
 
-let opening_avdd = shift[2]
-let rectified_avdd = shift[7]
-echo "opening_shift_mv = $&opening_avdd  (AVDD, window opened in this frame)"
+let step = shift[2]
+echo "opening_shift_mv = $&step  (AVDD, window opened in this frame)"
 let case = shift[3]
-let sampled = case - rectified_avdd
 echo "shift_mv = $&case  (AVDD, before sample at 0 ns of the period, after at 50 ns)"
-echo "sampled_mv = $&sampled  (AVDD, 0 and 50 ns)"
 let case = shift[4]
-let sampled = case - rectified_avdd
 echo "shift_mv = $&case  (AVDD, 10 and 60 ns)"
-echo "sampled_mv = $&sampled  (AVDD, 10 and 60 ns)"
 let case = shift[5]
-let sampled = case - rectified_avdd
 echo "shift_mv = $&case  (AVDD, 20 and 70 ns)"
-echo "sampled_mv = $&sampled  (AVDD, 20 and 70 ns)"
 let case = shift[6]
-let sampled = case - rectified_avdd
 echo "shift_mv = $&case  (AVDD, 30 and 80 ns)"
-echo "sampled_mv = $&sampled  (AVDD, 30 and 80 ns)"
-echo "shift_mv = $&rectified_avdd  (AVDD, both samples at 40 ns)"
-echo "rectified_mv = $&rectified_avdd  (AVDD)"
 
-let opening_dvdd = shift[8]
-let rectified_dvdd = shift[13]
-echo "opening_shift_mv = $&opening_dvdd  (DVDD, window opened in this frame)"
-let case = shift[9]
-let sampled = case - rectified_dvdd
+let step = shift[7]
+echo "opening_shift_mv = $&step  (DVDD, window opened in this frame)"
+let case = shift[8]
 echo "shift_mv = $&case  (DVDD, 0 and 50 ns)"
-echo "sampled_mv = $&sampled  (DVDD, 0 and 50 ns)"
-let case = shift[10]
-let sampled = case - rectified_dvdd
+let case = shift[9]
 echo "shift_mv = $&case  (DVDD, 10 and 60 ns)"
-echo "sampled_mv = $&sampled  (DVDD, 10 and 60 ns)"
-let case = shift[11]
-let sampled = case - rectified_dvdd
+let case = shift[10]
 echo "shift_mv = $&case  (DVDD, 20 and 70 ns)"
-echo "sampled_mv = $&sampled  (DVDD, 20 and 70 ns)"
-let case = shift[12]
-let sampled = case - rectified_dvdd
+let case = shift[11]
 echo "shift_mv = $&case  (DVDD, 30 and 80 ns)"
-echo "sampled_mv = $&sampled  (DVDD, 30 and 80 ns)"
-echo "shift_mv = $&rectified_dvdd  (DVDD, both samples at 40 ns)"
-echo "rectified_mv = $&rectified_dvdd  (DVDD)"
 
-let opening_vss = shift[14]
-let rectified_vss = shift[19]
-echo "opening_shift_mv = $&opening_vss  (VSS, window opened in this frame)"
-let case = shift[15]
-let sampled = case - rectified_vss
+let step = shift[12]
+echo "opening_shift_mv = $&step  (VSS, window opened in this frame)"
+let case = shift[13]
 echo "shift_mv = $&case  (VSS, 0 and 50 ns)"
-echo "sampled_mv = $&sampled  (VSS, 0 and 50 ns)"
-let case = shift[16]
-let sampled = case - rectified_vss
+let case = shift[14]
 echo "shift_mv = $&case  (VSS, 10 and 60 ns)"
-echo "sampled_mv = $&sampled  (VSS, 10 and 60 ns)"
-let case = shift[17]
-let sampled = case - rectified_vss
+let case = shift[15]
 echo "shift_mv = $&case  (VSS, 20 and 70 ns)"
-echo "sampled_mv = $&sampled  (VSS, 20 and 70 ns)"
-let case = shift[18]
-let sampled = case - rectified_vss
+let case = shift[16]
 echo "shift_mv = $&case  (VSS, 30 and 80 ns)"
-echo "sampled_mv = $&sampled  (VSS, 30 and 80 ns)"
-echo "shift_mv = $&rectified_vss  (VSS, both samples at 40 ns)"
-echo "rectified_mv = $&rectified_vss  (VSS)"
 rusage time
 .endc
 .end

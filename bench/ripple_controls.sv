@@ -15,11 +15,10 @@ module ripple_controls;
     // ------------------------------------------------------------------------
 
     // Frames 0 and 1 are references on A and B. Each supply then has an opening frame, in
-    // whose slot the previous supply's last frame is read before the window opens, four frames
-    // whose CDS interval is a whole number of ripple periods and a half (samples on opposite
-    // levels), and one whose interval is whole (samples on the same level). The last frame
-    // only reads.
-    localparam int FRAMES      = 21;
+    // whose slot the previous supply's last frame is read before the window opens, and four
+    // frames whose CDS interval is a whole number of ripple periods and a half, so that the two
+    // samples sit on opposite levels. The last frame only reads.
+    localparam int FRAMES      = 18;
     localparam int PERIOD      = 100;     // ripple period
     localparam int RESET       = 1000;    // IRST high
     localparam int READ_DELAY  = 1200;    // RD_EN rise after IRST rise
@@ -34,14 +33,14 @@ module ripple_controls;
     // Phase of each frame's SBEF fall in the ripple period, -1 where any phase will do, and
     // half a period added to the interval where the frame samples opposite levels
     int phase   [FRAMES] = '{-1, -1,
-                             -1, 0, 10, 20, 30, 40,
-                             -1, 0, 10, 20, 30, 40,
-                             -1, 0, 10, 20, 30, 40,
+                             -1, 0, 10, 20, 30,
+                             -1, 0, 10, 20, 30,
+                             -1, 0, 10, 20, 30,
                              -1};
     bit opposite[FRAMES] = '{0, 0,
-                             0, 1, 1, 1, 1, 0,
-                             0, 1, 1, 1, 1, 0,
-                             0, 1, 1, 1, 1, 0,
+                             0, 1, 1, 1, 1,
+                             0, 1, 1, 1, 1,
+                             0, 1, 1, 1, 1,
                              0};
 
     // ------------------------------------------------------------------------

@@ -87,13 +87,14 @@ The failures below were met in the channel benches.
        each node near VREF, over a thousand times the reset switch's drain junction at 85 C, and
        a 0 pC frame at 133 fF read 4.9 mV over a 10 us CDS interval. The channel benches now hold
        the sample caps and the bus lines at 0 V for the operating point alone (``.ic``), and the
-       shunt is 1 POhm (section 3).
+       shunt is 1 POhm (section 4).
    * - whole channel
      - The co-simulation shim reported time reversals, since the analog solver rejected steps of
        up to 5 ns after the sequencer had already advanced.
      - The sequencer runs with a 1 ns precision and the co-simulated transient with a 1 ns step
-       limit, so a rejected step stays inside one tick. Only chain still co-simulates. The other
-       channel benches replay a record of the sequencer's outputs and need no such limit.
+       limit, so a rejected step stays inside one tick. Only ``chain_cosim``, run by ``make
+       replay-check`` outside CI, still co-simulates. The channel benches replay a record of the
+       sequencer's outputs and need no such limit.
    * - whole channel
      - With gear and reltol 1e-4 the transient stopped on "timestep too small" inside a level
        shifter's latch at its first switching.
@@ -144,8 +145,9 @@ The failures below were met in the channel benches.
    * - chain
      - Eight co-simulated frames with a 1 ns step limit took 693 s of CPU at typical, over the
        10 minutes allowed to one run.
-     - Chain co-simulates the two frames that give the CDS output on each set. The lag after full
-       scale is read in the replayed ``linearity`` frames, 253 s and 280 s of CPU at typical.
+     - Chain runs the two frames that give the CDS output on each set, replayed with a 10 ns step
+       limit (96 s at typical, against 318 s co-simulated). The lag after full scale is read in
+       the replayed ``linearity`` frames (280 s at typical).
    * - linearity
      - With the lag baseline on A acquired while B read out 1.25 V, the lag read 0.52 mV at
        typical. A read of one set moves the other set's acquisition by about -0.4 mV per volt
@@ -197,15 +199,18 @@ The failures below were met in the channel benches.
 =====================
 
 The sequencer has no analog input, so its outputs follow from its pins and its clock alone. Every
-channel bench but chain therefore drives the channel's kit buffers from a record of those outputs,
-and its transient needs neither the co-simulation nor its 1 ns step limit. Each bench's schedule
-drives the sequencer's pins in Icarus through sequencer_record.sv, which writes the 21 outputs as
-PWL sources, each edge 1 ns after its clock edge and 1 ns long as through the bridges, together
-with the frame times that the deck reads. Chain still co-simulates, as the proof that the channel
-runs with its sequencer in the loop, and ripple keeps its own recorder.
+channel bench therefore drives the channel's kit buffers from a record of those outputs, and its
+transient needs neither the co-simulation nor its 1 ns step limit. Each bench's schedule drives
+the sequencer's pins in Icarus through sequencer_record.sv, which writes the 21 outputs as PWL
+sources, each edge 1 ns after its clock edge and 1 ns long as through the bridges, together with
+the frame times that the deck reads. Ripple keeps its own recorder. ``make replay-check`` runs the
+chain frames both ways, replayed (``chain``, 10 ns step limit) and with the sequencer
+co-simulated (``chain_cosim``, 1 ns), as the check that the record stands in for the sequencer.
+On the present two frames at typical the co-simulated reads were 0.498676 V on A and 0.498552 V
+on B, and the replayed reads 4 uV lower on each set.
 
-``make replay-check`` runs chain and chain_replay, a copy of its frames on the replayed channel
-with the same 1 ns step limit. At typical the reads agreed as below.
+An earlier comparison ran the eight frames that chain then had, both at a 1 ns step limit. At
+typical the reads agreed as below.
 
 .. list-table::
    :header-rows: 1

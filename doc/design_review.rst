@@ -122,7 +122,7 @@ The four cases of the second reading are listed in the following table.
        so the error cancels.
      - Ripple row too easy
      - The ``ripple`` bench uses a 5.05 us interval, so the two samples sit on opposite ripple
-       levels, and steps the phase by a quarter period from frame to frame.
+       levels, and steps the phase by a tenth of a period from frame to frame.
      - ``ripple`` bench
    * - S3
      - IRST and RD_EN rising on the same clock read the set that is about to acquire.
@@ -172,8 +172,8 @@ the typical corner unless a corner is named.
        took the before sample after 1.2 tau and never rippled VSS. AVDD moved the CDS output by
        2.47 mV at slow_cold.
      - A zero-mean 20 mV square, opened a frame before the first judged sample, with four
-       sampling phases (0, 10, 20 and 30 ns, after sample half a period later) and one at equal
-       phase, on AVDD, DVDD and VSS in turn, with the opening and sampled parts printed apart and
+       sampling phases (0, 10, 20 and 30 ns, after sample half a period later), on AVDD, DVDD and
+       VSS in turn, with the opening frame's step part and the sampled part printed apart and
        SBEF 7.5 us after IRST falls. The AVDD path was the PMOS halves of the switches that sit at
        VREF (the reset switch, the bank's and test plate's VREF switches), whose wells and gates on
        AVDD coupled into the summing node and plates. They are gone, and AVDD and DVDD now meet
@@ -224,7 +224,8 @@ the typical corner unless a corner is named.
        133 fF over 10 us: 0.025 mV).
    * - R19
      - CI took 196 CPU minutes.
-     - Replayed sequencer outputs in every channel bench but chain, two co-simulated frames in
-       chain, the pedestal on the readout core, a leaner level shifter, 10 ns step limits where
-       no figure needs 1 ns.
+     - Replayed sequencer outputs in every channel bench (the co-simulated chain frames agree
+       within 4 uV in ``make replay-check``), two frames in chain, the pedestal on the readout
+       core, a leaner level shifter, 10 ns step limits where no figure needs 1 ns, the ripple
+       squares only inside their windows.
      - The CI log prints each run's CPU time and their sum (CPU_RESULT).

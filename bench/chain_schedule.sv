@@ -1,18 +1,18 @@
 // ----------------------------------------------------------------------------
-// chain_replay_schedule.sv  sequencer pins of the chain frames, for replay
+// chain_schedule.sv  sequencer pins of the chain frames, for replay
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
 
-module chain_replay_schedule;
+module chain_schedule;
 
     // ------------------------------------------------------------------------
     // Frame timing
     // ------------------------------------------------------------------------
 
-    // The pins of the co-simulated chain bench, so that its reads can be compared with the
-    // replayed channel's. Frame 7 only reads frame 6.
-    localparam int FRAMES   = 8;
+    // The plan's transient timing at 2 pF and BW = 0, as in chain_cosim.sp, whose reads the
+    // replayed channel must match. Frames 0 and 1 acquire on A and B, and frame 2 only reads.
+    localparam int FRAMES   = 3;
     localparam int RELEASE  = 200;     // RST_N release
     localparam int FIRST    = 500;     // first IRST rise
     localparam int PERIOD   = 8500;    // frame period

@@ -71,7 +71,7 @@ Three targets run outside CI and write what they found into `doc/`.
 | Target | Runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the plan's crossings of the corners, into `doc/crossings.rst` |
-| `make replay-check` | chain co-simulated and replayed, to compare their reads |
+| `make replay-check` | the chain frames replayed and with the sequencer co-simulated, to compare their reads |
 | `make plot` | the layout picture `doc/readout_core.png` |
 
 ## Tools
@@ -84,7 +84,7 @@ The project needs these tools on the path.
 | Magic | draws and extracts readout_core from `layout/readout_core.tcl` |
 | KLayout Python module (`$PYTHON_EXE`) | marks the rppd bodies in the GDS, draws the layout picture |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog 13 | runs the sequencer inside ngspice, and records its outputs for the other benches |
+| Icarus Verilog 13 | records the sequencer's outputs for the benches, and runs it inside ngspice for `make replay-check` |
 | Yosys and OpenSTA | the sequencer's power estimate in the power bench |
 | signoff | the project's sign-off |
 | Python 3 with numpy, scipy, pytest, matplotlib | figures from bench data, tests |
