@@ -154,6 +154,20 @@ The failures below were met in the channel benches.
        read, which the nonlinearity figure carries.
      - The lag frame and its baseline are both acquired while an empty B frame is read, and the
        lag reads 0.0003 mV.
+   * - startup
+     - With the replayed sequencer and trapezoidal integration, the supply ramp stopped on
+       "timestep too small" at a buffer input at slow_cold (and at two crossings), at a 10 ns and
+       at a 1 ns step limit alike.
+     - Gear integration in the start-up deck. The row then gave 0.147 to 0.151 us at the three
+       corners, and the planted start-up fault still printed 1000 us at typical and slow_cold.
+   * - ripple
+     - The full-channel ripple run took 1,539 s of CPU at typical and 2,062 s at slow_cold in CI,
+       over the 10 minutes allowed to one run.
+     - A frame whose two samples sat at the same ripple level, whose interval was no odd multiple
+       of half the period, was dropped from each supply. Loosening the charge tolerance (chgtol
+       1e-13) saved 20 % but moved figures by up to 0.11 mV, a square from a B-source with no
+       breakpoints stepped over its edges, and KLU was no faster on this deck, so none of these
+       was kept. The run is still over 10 minutes.
    * - pedestal
      - Five of twenty mismatch samples still stopped on "timestep too small" at a shifter's
        switching, since the shifter's latch and driver nodes had no capacitance but the devices'.
@@ -338,3 +352,55 @@ the switches and the bus. The bow fits at each corner, so the switches carry no 
    * - fast_hot
      - -0.25 to 2.28 mV
      - 0.029 %
+
+5. CPU of CI
+============
+
+The sign-off's CPU in the first landing's clean-clone CI and in the clean-clone CI of commit
+054a846 (8 cores, nothing else running) is given in the following table, summed over each bench's
+corners and samples from the "Total analysis time" of every run.log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Bench
+     - First landing
+     - Commit 054a846
+     - Lever
+   * - pedestal
+     - about 60 min
+     - 8.5 min
+     - Readout core alone with its controls through shifters, leaner shifter
+   * - ripple
+     - about 53 min
+     - 53.9 min
+     - Squares only inside their windows, four phases a supply, 40 ns step limit, but AVDD,
+       DVDD and VSS now each with an opening frame and SBEF after 5 tau
+   * - linearity
+     - about 25 min
+     - 17.7 min
+     - Replayed sequencer, 10 ns step limit (ten charged frames now)
+   * - testgain
+     - about 25 min
+     - 10.3 min
+     - Replayed sequencer, 10 ns step limit
+   * - chain
+     - about 25 min
+     - 3.6 min
+     - Replayed sequencer, two frames
+   * - memory, settle, startup, stability, noise, power
+     - the rest, about 8 min
+     - 18.2 min
+     - Controls through kit buffers and shifters (memory, settle), start-up fault added
+   * - memory on the drawn core
+     - none
+     - 2.4 min
+     - Bench bias and controls
+   * - all
+     - 196 min
+     - 114.5 min
+     - 116.3 min of CPU for the whole of CI
+
+The ripple bench's single runs took 975 s at typical and fast_hot and 1,281 s at slow_cold, over
+the 10 minutes allowed to one run, and with it the CI took 1,539 s of wall time.

@@ -197,15 +197,18 @@ the typical corner unless a corner is named.
        DVDD 1.08 V against AVDD 3.6 V). The follower's bandwidth and input capacitance are in
        ``stability`` and its slew in ``settle``. The residue is v(after cap) - v(integrator
        output) at SAFT fall.
-     - The benches named, in CI. ``testgain`` prints the residue (-0.83 to -0.31 mV).
+     - The block benches run in ``make crossings`` (``doc/crossings.rst``), since sign-off runs
+       only the benches that a row reads. ``testgain`` prints the residue in CI (-0.83 to
+       -0.31 mV at typical).
    * - R16
      - The PMOS halves of several T-gates are off at 0.8 V, so the comments were wrong and the
        reset switch's whole charge landed on the summing node.
      - The switches at VREF are NMOS alone, the comments say what each half does, and a half-size
        dummy on the summing node takes back the reset switch's charge (reset pedestal at 2 pF
        from 4.06 to 0.56 mV at fast_hot, which keeps the top of the range under 2.52 V).
-     - ``injection`` bench: reset pedestal at 133 fF and 2 pF, acquisition switch step against
-       level and its bow (0.025 to 0.032 % over the corners, against 0.04 % budgeted).
+     - ``injection`` bench in ``make crossings``: reset pedestal at 133 fF and 2 pF, acquisition
+       switch step against level and its bow (0.025 to 0.032 % over the corners, against 0.04 %
+       budgeted).
    * - R17
      - The memory and settle benches drove the core with ideal complements, the bridge drove
        1.2 V at every corner, the power figure left out the sequencer and the noise bench's choke
@@ -220,12 +223,16 @@ the typical corner unless a corner is named.
        133 fF read 4.9 mV over 10 us.
      - The shunt is 1 POhm, 0.8 fA at VREF against the reset switch junction's 6.1 fA at 85 C.
        The channel benches hold the sample caps and bus lines for the operating point alone.
-     - ``leakage`` bench (junction and shunt currents), ``injection`` bench (0 pC frame at
-       133 fF over 10 us: 0.025 mV).
+     - ``leakage`` bench (junction and shunt currents) and ``injection`` bench (0 pC frame at
+       133 fF over 10 us: 0.025 mV at typical), both outside CI, the second in ``make
+       crossings``.
    * - R19
      - CI took 196 CPU minutes.
      - Replayed sequencer outputs in every channel bench (the co-simulated chain frames agree
        within 4 uV in ``make replay-check``), two frames in chain, the pedestal on the readout
        core, a leaner level shifter, 10 ns step limits where no figure needs 1 ns, the ripple
        squares only inside their windows.
-     - The CI log prints each run's CPU time and their sum (CPU_RESULT).
+     - The CI log prints each run's CPU time and their sum. The clean-clone run of commit
+       054a846 took 114.5 CPU minutes of ngspice runs and 1,539 s of wall time, over the
+       budget's aim of 95 minutes and 18 minutes, with the ripple bench alone at 16 to 23 CPU
+       minutes a corner (design notes, section 5).

@@ -24,37 +24,44 @@ connected to the line, so nothing of the previous channel's level remains on the
 
 ## Results
 
-The table below is `spec/table.md` of the full `signoff run signoff/channel.toml` that `make check`
-ran in a clean clone. Every figure comes from the schematic netlists (no layout is drawn yet), at
-the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C).
-Rows without a figure have no bench yet and stand on the pending list.
+The table below was made by `scripts/results_table.py` from the limits files and the
+`spec/values.csv` files of `make check` in a clean clone of commit 054a846 (`.ci/run`, 8 cores).
+It gives each row's worst figure over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss,
+3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C), the corner where it falls and its margin to the
+nearest limit, negative where the row is missed. Every channel bench simulates the extracted
+readout_core with the other blocks from their schematics, which signoff labels "schematic". The
+last row is the drawn core alone (`signoff/core.toml`). Rows without a figure have no bench yet.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Charge-gain nonlinearity, 0 to 3 pC at the 2 pF setting, extracted core | at most 0.2 | 0.019237 | % FS | typical | 0.016372 | 0.019237 | met on the schematic |
-| Read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | -0.007 | mV | slow_cold | -0.007 | 0.0067 | met on the schematic |
-| Bus within 1 mV of its final value after a 1.5 V step | at most 250 | 192 | ns | fast_hot | 191.69 | 192 | met on the schematic |
-| Input noise at 133 fF, slowest filter, 20 us CDS interval (.noise estimate with CDS weighting) | at most 700 | 637.59 | e rms | typical | 637.59 | 637.59 | met on the schematic |
-| Power per channel, both supplies | at most 3.6 | 2.7458 | mW | typical | 2.7458 | 2.7458 | met on the schematic |
-| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn | at least -2, at most 2 | -2.4655 | mV | slow_cold | -2.4655 | 2.1377 | missed on the schematic |
-| Test-mode gain against 1.5 pF over Cf, every Cf setting, before calibration | at least -3, at most 3 | -0.59522 | % | fast_hot | -0.59522 | 0.081291 | met on the schematic |
-| A-to-B pedestal difference over the fixed-seed mismatch run, before calibration | at least -3, at most 3 |  | mV |  |  |  | not measured (stretch) |
-| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets | at least 0.485, at most 0.515 | 0.49918 | V | typical | 0.49918 | 0.4992 | met on the schematic |
-| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets, every corner | at least 0.42, at most 0.58 | 0.55374 | V | fast_hot | 0.45412 | 0.55374 | met on the schematic |
-| Integrator loop phase margin, every Cf setting and in reset | at least 60 | 71.315 | deg | fast_hot | 71.315 | 142.1 | met on the schematic |
-| Precharge follower phase margin, with and without the bus | at least 60 | 74.857 | deg | fast_hot | 74.857 | 119.85 | met on the schematic |
-| Bias current within 2 % of its final value after the supply ramp ends | at most 5 | 0.025394 | us | slow_cold | 0 | 0.025394 | met on the schematic |
-| Model against transistors, CDS output for 1 pC at 2 pF | at least -1, at most 1 |  | % |  |  |  | not measured |
-| Self-checking sequencer bench against its model | at most 0 |  | failures |  |  |  | not measured |
-| Sequencer outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Sequencer setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routed by the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Margin | Netlist |
+|---|---|---|---|---|---|---|
+| Charge-gain nonlinearity, 0 to 3 pC at the 2 pF setting, extracted core | at most 0.2 | 0.028933 | % FS | fast_hot | 0.1711 | schematic |
+| Read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | 0.0255 | mV | fast_hot | 0.9745 | schematic |
+| Bus within 1 mV of its final value after a 1.5 V step | at most 250 | 194.94 | ns | slow_cold | 55.06 | schematic |
+| Input noise at 133 fF, slowest filter, 20 us CDS interval (.noise estimate with CDS weighting) | at most 700 | 631.88 | e rms | typical | 68.12 | schematic |
+| Power per channel, both supplies | at most 3.6 | 3.1352 | mW | typical | 0.4648 | schematic |
+| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn | at least -2, at most 2 | 8.3866 | mV | slow_cold | -6.387 | schematic |
+| Test-mode gain against 1.5 pF over Cf, every Cf setting, before calibration | at least -3, at most 3 | -0.6424 | % | fast_hot | 2.358 | schematic |
+| A-to-B pedestal difference over the fixed-seed mismatch run, before calibration | at least -3, at most 3 | -0.30643 | mV | typical sample 8 | 2.694 | schematic |
+| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets | at least 0.485, at most 0.515 | 0.49855 | V | typical | 0.01355 | schematic |
+| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets, every corner | at least 0.42, at most 0.58 | 0.55358 | V | fast_hot | 0.02642 | schematic |
+| Integrator loop phase margin, every Cf setting and in reset | at least 60 | 71.013 | deg | fast_hot | 11.01 | schematic |
+| Precharge follower phase margin, with and without the bus | at least 60 | 74.857 | deg | fast_hot | 14.86 | schematic |
+| Bias current within 2 % of its final value after the supply ramp ends | at most 5 | 0.15096 | us | slow_cold | 4.849 | schematic |
+| Model against transistors, CDS output for 1 pC at 2 pF | at least -1, at most 1 | | % | | | not measured |
+| Self-checking sequencer bench against its model | at most 0 | | failures | | | not measured |
+| Sequencer outputs unknown after reset, in Icarus | at most 0 | | outputs | | | not measured |
+| Sequencer setup slack at the slow and fast corners with a 5 % derate | at least 0 | | ns | | | not measured |
+| Sequencer hold slack at the slow and fast corners with a 5 % derate | at least 0 | | ns | | | not measured |
+| Sequencer routed by the kit's stock OpenROAD flow | at most 0 | | violations | | | not measured |
+| Extracted core: read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | -0.106 | mV | fast_hot | 0.894 | layout |
 
-The A-to-B pedestal, a stretch row, has no figure in this run, because one of its twenty mismatch
-samples (seed 5) stopped on "timestep too small" at the sequencer's reset release. In an earlier
-run of the pedestal bench alone at typical, with gear integration, all twenty samples gave values
-from -0.044 to 0.042 mV. The CI run took 2,039 s of wall time on 8 cores.
+The channel configuration ended in SIGNOFF OPEN, with the ripple row and the rows of parts not
+built yet on the pending list, and the core configuration in SIGNOFF PASS (DRC, LVS, extraction
+and the memory row on the extracted core). The ripple row is missed on VSS only. AVDD moved the
+CDS output by at most 0.58 mV and DVDD by at most 0.13 mV. The run took 1,539 s of wall time and
+114.5 CPU minutes of ngspice runs (116.3 minutes of CPU in all). Outside CI, `make crossings`
+ran the block benches at the plan's crossings of the corners (`doc/crossings.rst`), where every
+row held.
 
 ## Use
 
