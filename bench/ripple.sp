@@ -95,15 +95,15 @@ xdut AVDD DVDD VSS IN VREF VPRE VTEST BUSN BUSP
 + L_ACQ_B_AFT L_FOL_RESET_N L_FOL_SEL_A L_FOL_SEL_B L_FOL_BUS L_CAP_BUS_A
 + L_CAP_BUS_B L_PLATE_TEST L_PLATE_REF_N channel_driven
 
-* The ripple's edges and the shifters' switching set the time steps, so a 40 ns step limit in
-* place of the 10 ns that the print step implies saves little. At typical it moved no figure by
-* more than 0.002 mV against a 10 ns limit.
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
 
 .include channel_hold.inc
 
+* The ripple's edges and the shifters' switching set the time steps, so a 40 ns step limit in
+* place of the 10 ns that the print step implies saves little. At typical it moved no figure by
+* more than 0.002 mV against a 10 ns limit.
 .tran 10n {stop} 0 40n
 
 .control
