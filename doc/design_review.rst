@@ -186,7 +186,7 @@ the typical corner unless a corner is named.
    * - R14
      - A bus that crossed into the 1 mV band during precharge and left it at the connect passed
        the settling row.
-     - ``model/measure.py settle`` takes the settling time from the waveform, checks the error at
+     - ``measure/figures.py settle`` takes the settling time from the waveform, checks the error at
        the read and finds the last exit from the band from both sides.
      - ``tests/test_settle.py``: a made waveform with the bus off at the read must fail.
    * - R15

@@ -4,8 +4,8 @@
 
 import pytest
 
-from model import logic_power
-from model.measure import MeasureError
+from measure import logic_power
+from measure.figures import MeasureError
 
 
 def test_supply_power_is_read(tmp_path):

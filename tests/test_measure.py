@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from measure import figures as measure
 
 
 def write(path, header, rows):

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from measure import figures as measure
 
 START = 330e-9
 READ  = 577e-9

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py  figures from bench data files
+# figures.py  figures from bench data files
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -304,7 +304,7 @@ def stability_figures(folder):
 # ----------------------------------------------------------------------------
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="measure")
+    parser = argparse.ArgumentParser(prog="measure.figures")
     commands = parser.add_subparsers(dest="command", required=True)
     linear = commands.add_parser("linearity")
     linear.add_argument("path")

@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 
-from model.measure import MeasureError
+from measure.figures import MeasureError
 
 ROOT       = pathlib.Path(__file__).resolve().parent.parent
 SOURCE     = ROOT / "rtl" / "sequencer.sv"
@@ -103,7 +103,7 @@ def supply_power(path):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="logic_power")
+    parser = argparse.ArgumentParser(prog="measure.logic_power")
     parser.add_argument("supply", help="the power bench's supply power file")
     parser.add_argument("--corner", required=True)
     options = parser.parse_args(arguments)

@@ -115,7 +115,7 @@ its reason. CI prints it.
 | layout/ | Magic script of readout_core and its GDS helpers |
 | rtl/ | sequencer |
 | bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
-| model/ | figures from bench data files, the sequencer's power estimate |
+| measure/ | figures from bench data files, the sequencer's power estimate |
 | scripts/ | CPU report, crossings run, README results table |
 | signoff/ | configurations, locked limits, pending list |
 | doc/ | design review table, design notes, crossings, layout picture |
