@@ -42,6 +42,9 @@ module sequencer (
     localparam int RELEASE_LAST    = 25;
     localparam int SLOT_LAST       = 26;
 
+    // Integrator reset is held this long after the filter bypass opens
+    localparam int RESET_HOLD      = 10;
+
     // ------------------------------------------------------------------------
     // Reset synchronizer
     // ------------------------------------------------------------------------
@@ -149,6 +152,16 @@ module sequencer (
             end
         end
 
+    // The integrator reset opens RESET_HOLD cycles after the bypass. While the bypass is
+    // closed the amplifier drives the VSS-referred sample caps, and its output and summing node
+    // carry any ground ripple; the line would keep that charge if the reset opened then.
+    logic [3:0] hold_count;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)      hold_count <= '0;
+        else if (in_reset) hold_count <= 4'(RESET_HOLD);
+        else if (hold_count != 4'd0) hold_count <= hold_count - 4'd1;
+
     // ------------------------------------------------------------------------
     // Readout slot
     // ------------------------------------------------------------------------
@@ -211,7 +224,7 @@ module sequencer (
             plate_test   <= 1'b0;
             plate_ref_n  <= 1'b0;
         end else begin
-            int_reset_n  <= !in_reset;
+            int_reset_n  <= !in_reset && hold_count == 4'd0;
             filt_reset_n <= !in_reset;
 
             cf_sel <= (cf_frame == 4'd0) ? 4'd1 : cf_frame;
