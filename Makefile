@@ -63,28 +63,40 @@ doc/readout_core.png: build/layout/readout_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------------
-# Sequencer for co-simulation
+# Sequencer records and co-simulation
 # ----------------------------------------------------------------------------
-
-# The wrapper goes first, so its timescale sets the simulation's precision.
 
 # Every channel bench replays a record of the sequencer's outputs, which its schedule draws from
 # rtl/sequencer.sv in Icarus. Only chain_cosim, outside CI, runs the sequencer inside ngspice.
-SCHEDULES := chain linearity testgain power startup
-RECORDS   := $(SCHEDULES:%=build/%_record.inc)
+SCHEDULES := testgain startup ripple
+PERIODIC  := chain linearity power
+RECORDS   := $(SCHEDULES:%=build/%_record.inc) $(PERIODIC:%=build/%_record.inc)
 
-rtl: build/sequencer.vvp build/ripple_controls.inc build/netlist/channel_driven.spice $(RECORDS)
+# Frames and the tail after the last IRST rise of each periodic record. Chain acquires on A and
+# B and reads B in its third frame, linearity runs ten frames and reads the last, and power
+# averages over the A frame up to the next IRST rise.
+FRAMES_chain     := 3
+TAIL_chain       := 2000
+FRAMES_linearity := 11
+TAIL_linearity   := 1600
+FRAMES_power     := 2
+TAIL_power       := 100
 
+rtl: build/sequencer.vvp build/netlist/channel_driven.spice $(RECORDS)
+
+# The wrapper goes first, so its timescale sets the simulation's precision.
 build/sequencer.vvp: bench/sequencer_clock.sv rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s sequencer_clock $^
 
-# The ripple bench replays the sequencer's outputs into a channel without the co-simulation.
-build/ripple_controls.inc: bench/ripple_controls.sv rtl/sequencer.sv
+$(PERIODIC:%=build/%_record.inc): build/%_record.inc: bench/periodic_schedule.sv \
+                                                     bench/sequencer_record.sv rtl/sequencer.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o build/ripple_controls.vvp -s ripple_controls $^
-	vvp -n build/ripple_controls.vvp +out=$@
-	@test -s $@ || { echo "ripple_controls wrote no record" >&2; exit 1; }
+	iverilog -g2012 -o build/$*_record.vvp -s periodic_schedule \
+	    -P periodic_schedule.FRAMES=$(FRAMES_$*) -P periodic_schedule.TAIL=$(TAIL_$*) $^
+	vvp -n build/$*_record.vvp +schedule=$<,FRAMES=$(FRAMES_$*),TAIL=$(TAIL_$*) +out=$@.part
+	@test -s $@.part || { echo "periodic_schedule wrote no record for $*" >&2; exit 1; }
+	mv $@.part $@
 
 build/%_record.inc: bench/%_schedule.sv bench/sequencer_record.sv rtl/sequencer.sv
 	@mkdir -p $(@D)

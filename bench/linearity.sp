@@ -10,8 +10,8 @@
 .include channel_replay.inc
 .include channel_static.inc
 
-* The frame timing is that of linearity_schedule.sv, whose record gives the times startN of
-* each IRST rise and trackN of each SAFT rise.
+* Eleven frames of periodic_schedule.sv, whose record gives the times startN of each IRST
+* rise and trackN of each SAFT rise.
 .param vtest_step=0
 
 * ----------------------------------------------------------------------------

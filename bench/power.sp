@@ -10,8 +10,8 @@
 .include channel_replay.inc
 .include channel_static.inc
 
-* The frame of the chain bench from power_schedule.sv, whose record gives the IRST rises start0
-* and start1 that bound it and the SAFT rise track0.
+* The chain bench's frame on A from periodic_schedule.sv, whose record gives the IRST rises
+* start0 and start1 that bound it and the SAFT rise track0.
 .param vtest_step=0
 .csparam start0={start0} start1={start1}
 

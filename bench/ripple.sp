@@ -5,10 +5,10 @@
 .include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
 .include ../build/netlist/channel_driven.spice
-.include ../build/ripple_controls.inc
+.include ../build/ripple_record.inc
 
 * The 21 buffer inputs replay the sequencer's own outputs for these frames, recorded from
-* rtl/sequencer.sv by ripple_controls.sv, so the transient needs no 1 ns step limit. The
+* rtl/sequencer.sv by ripple_schedule.sv, so the transient needs no 1 ns step limit. The
 * buffers and shifters are the channel's own, on the rippled supplies.
 
 * ----------------------------------------------------------------------------
@@ -47,16 +47,16 @@ vtest_pin VTEST_DEC VTEST 0
 * ----------------------------------------------------------------------------
 
 * A zero-mean 20 mV square that rises at each whole period of the run and falls half a period
-* later. Each window opens on a period after the read in the slot of its supply's opening frame,
-* more than a frame before its first judged sample, and closes on a period after its last frame
-* is read.
-.param ripple=0.01 period=100n window_delay=1.6u
-.param avdd_open={period*ceil((start2+window_delay)/period)}
-.param avdd_close={period*ceil((start7+window_delay)/period)}
-.param dvdd_open={avdd_close}
-.param dvdd_close={period*ceil((start12+window_delay)/period)}
-.param vss_open={dvdd_close}
-.param vss_close={period*ceil((start17+window_delay)/period)}
+* later. Each window opens on a period a microsecond before the before sample of its supply's
+* opening frame, more than a frame before its first judged sample and after that frame's slot
+* has read the previous supply's last frame. It closes on a period after its last frame is read.
+.param ripple=0.01 period=100n open_lead=1u close_delay=1.6u
+.param avdd_open={period*ceil((before2-open_lead)/period)}
+.param avdd_close={period*ceil((start7+close_delay)/period)}
+.param dvdd_open={period*ceil((before7-open_lead)/period)}
+.param dvdd_close={period*ceil((start12+close_delay)/period)}
+.param vss_open={period*ceil((before12-open_lead)/period)}
+.param vss_close={period*ceil((start17+close_delay)/period)}
 .param avdd_periods={floor((avdd_close-avdd_open)/period+0.5)}
 .param dvdd_periods={floor((dvdd_close-dvdd_open)/period+0.5)}
 .param vss_periods={floor((vss_close-vss_open)/period+0.5)}

@@ -217,7 +217,7 @@ channel bench therefore drives the channel's kit buffers from a record of those 
 transient needs neither the co-simulation nor its 1 ns step limit. Each bench's schedule drives
 the sequencer's pins in Icarus through sequencer_record.sv, which writes the 21 outputs as PWL
 sources, each edge 1 ns after its clock edge and 1 ns long as through the bridges, together with
-the frame times that the deck reads. Ripple keeps its own recorder. ``make replay-check`` runs the
+the frame times that the deck reads. ``make replay-check`` runs the
 chain frames both ways, replayed (``chain``, 10 ns step limit) and with the sequencer
 co-simulated (``chain_cosim``, 1 ns), as the check that the record stands in for the sequencer.
 On the present two frames at typical the co-simulated reads were 0.498676 V on A and 0.498552 V

@@ -1,25 +1,27 @@
 // ----------------------------------------------------------------------------
-// power_schedule.sv  sequencer pins of the power frame
+// periodic_schedule.sv  sequencer pins of periodic 2 pF frames
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
 
-module power_schedule;
+module periodic_schedule;
 
     // ------------------------------------------------------------------------
     // Frame timing
     // ------------------------------------------------------------------------
 
-    // The frame of the chain bench on A, from its IRST rise to the IRST rise of the next frame
-    // on B, over which the deck averages the supply power.
-    localparam int FRAMES   = 2;
+    // The plan's transient timing: BW = 0, a 5 us CDS interval and the before sample 2 us
+    // after IRST falls, over five tau_total at 2 pF and BW = 0 at slow_cold. Frames run on A
+    // and B in turn, and the last frame only reads. The Makefile sets FRAMES and TAIL for each
+    // bench's record.
+    parameter  int FRAMES   = 3;
+    parameter  int TAIL     = 2000;    // last IRST rise to the end of the record
     localparam int RELEASE  = 200;     // RST_N release
     localparam int FIRST    = 500;     // first IRST rise
     localparam int PERIOD   = 8500;    // frame period
     localparam int BEFORE   = 3000;    // IRST rise to SBEF fall
     localparam int INTERVAL = 5000;    // CDS interval
     localparam int SELECT   = 2000;    // AB_SEL change before IRST rise
-    localparam int TAIL     = 100;     // last IRST rise to the end
     localparam int CODE     = 15;      // 2 pF
 
     // ------------------------------------------------------------------------
