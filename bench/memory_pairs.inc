@@ -28,6 +28,10 @@ xpair2 AVDD DVDD BUSN2 BUSP2 readout_pair previous=2.3 before=0.8  after=2.3
 xpair3 AVDD DVDD BUSN3 BUSP3 readout_pair previous=0.8 before=1.55 after=1.55
 xpair4 AVDD DVDD BUSN4 BUSP4 readout_pair previous=2.3 before=1.55 after=1.55
 
+* The extracted cores' parasitic network makes the matrix factor most of the run's time with the
+* default solver. KLU factors it about thirty times faster.
+.options klu
+
 .control
 set num_threads=1
 save v(busn1) v(busp1) v(busn2) v(busp2) v(busn3) v(busp3) v(busn4) v(busp4)

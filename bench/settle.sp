@@ -29,6 +29,10 @@ rpin_dvdd DVDD_DEC DVDD 0.5
 xpair1 AVDD DVDD BUSN1 BUSP1 readout_pair previous=0.8 before=0.8  after=2.3
 xpair2 AVDD DVDD BUSN2 BUSP2 readout_pair previous=2.3 before=0.8  after=2.3
 
+* The extracted cores' parasitic network makes the matrix factor most of the run's time with the
+* default solver. KLU factors it about thirty times faster.
+.options klu
+
 .control
 set num_threads=1
 save v(busn1) v(busp1) v(busn2) v(busp2) v(xpair1.xdevice.xbank_cap_a_aft) v(xpair2.xdevice.xbank_cap_a_bef)
