@@ -2,6 +2,10 @@
 * channel_bench.inc  supplies, pins and loads around the channel
 * ----------------------------------------------------------------------------
 
+* The extracted core's parasitic network makes the matrix large and sparse,
+* and KLU factors it several times faster than the default solver.
+.options klu
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------

@@ -91,6 +91,9 @@ xcore AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
 + FOL_RST FOL_RSTB FOL_SEL_A FOL_SEL_AB FOL_SEL_B FOL_SEL_BB FOL_BUS FOL_BUSB
 + CAP_BUS_A CAP_BUS_AB CAP_BUS_B CAP_BUS_BB readout_core
 
+* The extracted core's parasitic network is factored faster by KLU.
+.options klu
+
 .control
 set num_threads=1
 save v(busp) v(busn) v(cap_bus_a) v(cap_bus_b)

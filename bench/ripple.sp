@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* ripple.sp  whole channel, square ripple on each supply in turn
+* ripple.sp  whole channel, square ripple on one supply
 * ----------------------------------------------------------------------------
 
 .include ../netlist/charge_integrator.spice
@@ -47,29 +47,28 @@ vtest_pin VTEST_DEC VTEST 0
 * ----------------------------------------------------------------------------
 
 * A zero-mean 20 mV square that rises at each whole period of the run and falls half a period
-* later. Each window opens on a period a microsecond before the before sample of its supply's
-* opening frame, more than a frame before its first judged sample and after that frame's slot
-* has read the previous supply's last frame. It closes on a period after its last frame is read.
+* later, on one supply a run (1 AVDD, 2 DVDD, 3 VSS). Its window opens on a period a microsecond
+* before the before sample of the opening frame, more than a frame before the first judged
+* sample and after that frame's slot has read the reference frame. It closes on a period after
+* the last judged frame is read. The other supplies' windows open after the run ends.
+.param rippled=1
 .param ripple=0.01 period=100n open_lead=1u close_delay=1.6u
-.param avdd_open={period*ceil((before2-open_lead)/period)}
-.param avdd_close={period*ceil((start7+close_delay)/period)}
-.param dvdd_open={period*ceil((before7-open_lead)/period)}
-.param dvdd_close={period*ceil((start12+close_delay)/period)}
-.param vss_open={period*ceil((before12-open_lead)/period)}
-.param vss_close={period*ceil((start17+close_delay)/period)}
-.param avdd_periods={floor((avdd_close-avdd_open)/period+0.5)}
-.param dvdd_periods={floor((dvdd_close-dvdd_open)/period+0.5)}
-.param vss_periods={floor((vss_close-vss_open)/period+0.5)}
+.param ripple_open={period*ceil((before2-open_lead)/period)}
+.param ripple_close={period*ceil((start7+close_delay)/period)}
+.param periods={floor((ripple_close-ripple_open)/period+0.5)}
+.param avdd_open={rippled == 1 ? ripple_open : stop + period}
+.param dvdd_open={rippled == 2 ? ripple_open : stop + period}
+.param vss_open={rippled == 3 ? ripple_open : stop + period}
 
 * Each square is two pulse trains in series, high for the first half of each period and low
 * for the second, with a pulse count. It is thus zero outside its window and puts no breakpoint
 * there, which a square gated by a window would put over the whole run.
-vavdd_ripple_high AVDD_RIPPLE AVDD_DEC    PULSE(0 {ripple}  {avdd_open}          2n 2n 48n {period} {avdd_periods})
-vavdd_ripple_low  AVDD_PIN    AVDD_RIPPLE PULSE(0 {-ripple} {avdd_open+period/2} 2n 2n 48n {period} {avdd_periods})
-vdvdd_ripple_high DVDD_RIPPLE DVDD_DEC    PULSE(0 {ripple}  {dvdd_open}          2n 2n 48n {period} {dvdd_periods})
-vdvdd_ripple_low  DVDD_PIN    DVDD_RIPPLE PULSE(0 {-ripple} {dvdd_open+period/2} 2n 2n 48n {period} {dvdd_periods})
-vvss_ripple_high  VSS_RIPPLE  0           PULSE(0 {ripple}  {vss_open}           2n 2n 48n {period} {vss_periods})
-vvss_ripple_low   VSS_PIN     VSS_RIPPLE  PULSE(0 {-ripple} {vss_open+period/2}  2n 2n 48n {period} {vss_periods})
+vavdd_ripple_high AVDD_RIPPLE AVDD_DEC    PULSE(0 {ripple}  {avdd_open}          2n 2n 48n {period} {periods})
+vavdd_ripple_low  AVDD_PIN    AVDD_RIPPLE PULSE(0 {-ripple} {avdd_open+period/2} 2n 2n 48n {period} {periods})
+vdvdd_ripple_high DVDD_RIPPLE DVDD_DEC    PULSE(0 {ripple}  {dvdd_open}          2n 2n 48n {period} {periods})
+vdvdd_ripple_low  DVDD_PIN    DVDD_RIPPLE PULSE(0 {-ripple} {dvdd_open+period/2} 2n 2n 48n {period} {periods})
+vvss_ripple_high  VSS_RIPPLE  0           PULSE(0 {ripple}  {vss_open}           2n 2n 48n {period} {periods})
+vvss_ripple_low   VSS_PIN     VSS_RIPPLE  PULSE(0 {-ripple} {vss_open+period/2}  2n 2n 48n {period} {periods})
 
 * ----------------------------------------------------------------------------
 * Data line and bus
@@ -101,6 +100,9 @@ xdut AVDD DVDD VSS IN VREF VPRE VTEST BUSN BUSP
 
 .include channel_hold.inc
 
+* The extracted core's parasitic network is factored faster by KLU.
+.options klu
+
 * The ripple's edges and the shifters' switching set the time steps, so a 40 ns step limit in
 * place of the 10 ns that the print step implies saves little. At typical it moved no figure by
 * more than 0.002 mV against a 10 ns limit.
@@ -118,9 +120,9 @@ let cds = v(busp) - v(busn)
 
 * Frame k acquires on A when k is even and is read in the slot of frame k + 1, 3 ns before
 * its capacitor leaves the bus.
-let read = vector(17)
+let read = vector(7)
 let k = 0
-while k < 17
+while k < 7
   let fall = floor(k / 2) + 1
   if k - 2 * floor(k / 2) = 0
     meas tran leave when v(xdut.cap_bus_a)=1.5 fall=$&fall
@@ -137,47 +139,25 @@ end
 * Shift against the reference of the same set
 * ----------------------------------------------------------------------------
 
-* Frames 0 and 1 carry no ripple. The opening frame of each supply shows the step part, what
-* the window's opening leaves, and the four frames after it the sampled ripple.
-let shift = vector(17)
+* Frames 0 and 1 carry no ripple. The opening frame shows the step part, what the window's
+* opening leaves, and the four frames after it the sampled ripple.
+let shift = vector(7)
 let k = 2
-while k < 17
+while k < 7
   let shift[k] = read[k] - read[k - 2 * floor(k / 2)]
   let k = k + 1
 end
 
 let step = shift[2]
-echo "opening_shift_mv = $&step  (AVDD, window opened in this frame)"
+echo "opening_shift_mv = $&step  (window opened in this frame)"
 let case = shift[3]
-echo "shift_mv = $&case  (AVDD, before sample at 0 ns of the period, after at 50 ns)"
+echo "shift_mv = $&case  (before sample at 0 ns of the period, after at 50 ns)"
 let case = shift[4]
-echo "shift_mv = $&case  (AVDD, 10 and 60 ns)"
+echo "shift_mv = $&case  (10 and 60 ns)"
 let case = shift[5]
-echo "shift_mv = $&case  (AVDD, 20 and 70 ns)"
+echo "shift_mv = $&case  (20 and 70 ns)"
 let case = shift[6]
-echo "shift_mv = $&case  (AVDD, 30 and 80 ns)"
-
-let step = shift[7]
-echo "opening_shift_mv = $&step  (DVDD, window opened in this frame)"
-let case = shift[8]
-echo "shift_mv = $&case  (DVDD, 0 and 50 ns)"
-let case = shift[9]
-echo "shift_mv = $&case  (DVDD, 10 and 60 ns)"
-let case = shift[10]
-echo "shift_mv = $&case  (DVDD, 20 and 70 ns)"
-let case = shift[11]
-echo "shift_mv = $&case  (DVDD, 30 and 80 ns)"
-
-let step = shift[12]
-echo "opening_shift_mv = $&step  (VSS, window opened in this frame)"
-let case = shift[13]
-echo "shift_mv = $&case  (VSS, 0 and 50 ns)"
-let case = shift[14]
-echo "shift_mv = $&case  (VSS, 10 and 60 ns)"
-let case = shift[15]
-echo "shift_mv = $&case  (VSS, 20 and 70 ns)"
-let case = shift[16]
-echo "shift_mv = $&case  (VSS, 30 and 80 ns)"
+echo "shift_mv = $&case  (30 and 80 ns)"
 rusage time
 .endc
 .end

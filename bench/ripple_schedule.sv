@@ -10,11 +10,12 @@ module ripple_schedule;
     // Frame timing
     // ------------------------------------------------------------------------
 
-    // Frames 0 and 1 are references on A and B. Each supply then has an opening frame and four
-    // judged frames, and the last frame only reads. A judged frame's CDS interval is a whole
-    // number of ripple periods and a half, so that its two samples sit on opposite levels, and
-    // its SBEF fall sits at the phase given below.
-    localparam int FRAMES   = 18;
+    // Frames 0 and 1 are references on A and B. The rippled supply then has an opening frame and
+    // four judged frames, and the last frame only reads. Each supply is rippled in a run of its
+    // own on this record. A judged frame's CDS interval is a whole number of ripple periods and a
+    // half, so that its two samples sit on opposite levels, and its SBEF fall sits at the phase
+    // given below.
+    localparam int FRAMES   = 8;
     localparam int PERIOD   = 100;     // ripple period
     localparam int RELEASE  = 200;     // RST_N release
     localparam int FIRST    = 500;     // first IRST rise
@@ -27,11 +28,7 @@ module ripple_schedule;
     localparam int CODE     = 1;       // 133 fF
 
     // SBEF phase in the ripple period, -1 where any phase will do
-    int phase[FRAMES] = '{-1, -1,
-                          -1, 0, 10, 20, 30,
-                          -1, 0, 10, 20, 30,
-                          -1, 0, 10, 20, 30,
-                          -1};
+    int phase[FRAMES] = '{-1, -1, -1, 0, 10, 20, 30, -1};
 
     function automatic longint wrap(longint value);
         return ((value % PERIOD) + PERIOD) % PERIOD;

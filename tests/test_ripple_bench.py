@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# test_ripple_bench.py  decks and figures of the ripple runs
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "bench" / "ripple.py"
+spec = importlib.util.spec_from_file_location("ripple", SCRIPT)
+ripple = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ripple)
+
+GOOD_LOG = """Note: Simulation executed from .control section
+opening_shift_mv = 0.209362  (window opened in this frame)
+shift_mv = 1.10857  (before sample at 0 ns of the period, after at 50 ns)
+shift_mv = 1.55875  (10 and 60 ns)
+shift_mv = 1.97216  (20 and 70 ns)
+shift_mv = 0.729541  (30 and 80 ns)
+Total analysis time (seconds) = 696.103
+"""
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def parts(tmp_path):
+    deck_folder = tmp_path / "bench"
+    deck_folder.mkdir()
+    (tmp_path / "core.spice").write_text(".subckt core a b\nr1 a b 1\n.ends core\n")
+    (tmp_path / "chip.spice").write_text(".subckt chip a\nxcore a 0 core\n.ends chip\n")
+    (deck_folder / "hold.inc").write_text(".ic v(a)=0\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt CORE a b\nc1 a b 1f\n.ends CORE\n")
+    deck = ("* ripple deck\n.include ../core.spice\n.include ../chip.spice\n.include hold.inc\n"
+            ".param rippled=1\n.end\n")
+    return deck, deck_folder, netlist
+
+
+def test_deck_selects_supply_and_drops_netlist_cells(parts, tmp_path):
+    deck, deck_folder, netlist = parts
+    text = ripple.run_deck(deck, deck_folder, "/h/header.spice", str(netlist), "VSS")
+    lines = text.splitlines()
+    assert lines[:3] == ["* ripple deck", ".include /h/header.spice", f".include {netlist}"]
+    assert ".param rippled=3" in lines
+    assert ".param rippled=1" not in lines
+    assert f".include {(tmp_path / 'core.spice').resolve()}" not in lines
+    assert f".include {(tmp_path / 'chip.spice').resolve()}" in lines
+    assert f".include {(deck_folder / 'hold.inc').resolve()}" in lines
+
+
+def test_deck_without_selector_fails(parts):
+    deck, deck_folder, netlist = parts
+    with pytest.raises(ripple.RippleError, match="rippled"):
+        ripple.run_deck(deck.replace(".param rippled=1\n", ""), deck_folder, "h", str(netlist), "AVDD")
+
+
+def test_deck_with_missing_include_fails(parts):
+    deck, deck_folder, netlist = parts
+    with pytest.raises(ripple.RippleError, match="does not exist"):
+        ripple.run_deck(deck + ".include gone.inc\n", deck_folder, "h", str(netlist), "AVDD")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_figures_named_by_supply():
+    lines = ripple.figures(GOOD_LOG, "VSS")
+    assert lines[0] == "opening_shift_mv = 0.209362  (VSS, window opened in this frame)"
+    assert lines[3] == "shift_mv = 1.97216  (VSS, 20 and 70 ns)"
+    assert len(lines) == 5
+
+
+@pytest.mark.parametrize("log, reason", [
+    (GOOD_LOG.replace("shift_mv = 1.97216  (20 and 70 ns)\n", ""), "expected one opening shift"),
+    (GOOD_LOG.replace("Total analysis time (seconds) = 696.103\n", ""), "no rusage line"),
+    (GOOD_LOG.replace("1.55875", "nan"), "nan"),
+    (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small; time = 2.26e-07\n", "printed an error"),
+    (GOOD_LOG + "Error: measure  leave  :  failed\n", "printed an error"),
+    ("", "printed no rusage"),
+])
+def test_bad_logs_fail(log, reason):
+    with pytest.raises(ripple.RippleError, match=reason):
+        ripple.figures(log, "AVDD")
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ripple.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert ripple.main([]) == 2
+    assert "not set" in capsys.readouterr().err
