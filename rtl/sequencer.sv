@@ -200,10 +200,16 @@ module sequencer (
 
     // A set on the bus keeps its acquisition switches open for the whole slot,
     // which gives one idle cycle on each side of its readout switches.
+    // A set also waits for the other set's switches to open, since an IRST that
+    // changes the set during an open window would otherwise join both sets'
+    // caps on the filter output as the shifters switch.
     logic acquire_a_enable, acquire_b_enable;
+    logic acquiring_a, acquiring_b;
 
-    assign acquire_a_enable = !acquire_b && !read_a_slot;
-    assign acquire_b_enable =  acquire_b && !read_b_slot;
+    assign acquiring_a      = acq_a_bef || acq_a_aft;
+    assign acquiring_b      = acq_b_bef || acq_b_aft;
+    assign acquire_a_enable = !acquire_b && !read_a_slot && !acquiring_b;
+    assign acquire_b_enable =  acquire_b && !read_b_slot && !acquiring_a;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
