@@ -67,6 +67,15 @@ is named.
    * - bandwidth_filter
      - Bypass T-gates of 4 um and 8 um gave 460 to 930 Ohm each, an 11 % error of tau at BW = 0.
      - Widened to 16 um and 32 um, they give 120 to 240 Ohm each.
+   * - sequencer
+     - An IRST rise that changed AB_SEL while a before or after window was still open opened the
+       old set's acquisition switches and closed the new set's on the same clock edge, so both
+       sets' caps met on the filter output while the shifters switched. The sequencer's bench
+       (``logic/bench.sh``) gave 352 failures on that RTL, all of them in its open-window case and
+       its random pins.
+     - A set acquires only once the other set's acquisition switches are open, which gives one
+       cycle of break. The same bench now gives 0 failures, and the records of the channel benches
+       are unchanged.
 
 2. Simulation
 =============

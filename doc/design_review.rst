@@ -69,7 +69,8 @@ The ten findings of the first review are listed in the following table.
      - Wrong data with no flag
      - Mode inputs are taken at IRST rise, the read set is latched for the slot, and a set's
        acquisition switches stay open while it is read.
-     - Sequencer logic. Its self-checking bench is not built yet.
+     - ``logic`` bench (``logic.failures``): the sequencer against a model of its rules, with the
+       R6 (a), (b) and (c) cases, every break-before-make pair and fixed-seed random runs.
    * - R7
      - Level shifters powered up at random with AVDD first, closing both test plate switches.
      - Power-up shorts
@@ -128,13 +129,15 @@ The four cases of the second reading are listed in the following table.
      - IRST and RD_EN rising on the same clock read the set that is about to acquire.
      - Wrong data with no flag
      - The read set follows the AB_SEL taken on that same edge.
-     - Sequencer logic. Its case in the self-checking bench is not built yet.
+     - ``logic`` bench, its S3 cases with IRST one clock before, on and after RD_EN, each with the
+       set changed both ways.
    * - S4
      - An early SBEF rise routed by level reconnects the stored before sample.
      - Wrong data with no flag
      - The before switch closes only from IRST rise to the first SBEF fall, and later SBEF
        pulses are ignored until the next IRST rise.
-     - Sequencer logic. Its case in the self-checking bench is not built yet.
+     - ``logic`` bench, its S4 case with SBEF pulses in the track, the after window and before the
+       next IRST.
 
 4. Review of the first landing
 ==============================
@@ -214,10 +217,12 @@ the typical corner unless a corner is named.
        1.2 V at every corner, the power figure left out the sequencer and the noise bench's choke
        was not declared.
      - Every core control in ``memory`` and ``settle`` passes a kit buffer and a level shifter.
-       The bridge drives {dvdd}. ``power`` adds an estimate of the synthesised sequencer's power
-       (OpenSTA, 100 MHz, named as an estimate). ``noise`` prints the choke's share of the CDS
-       variance.
-     - ``power`` (3.135 mW, 0.389 mW of it the logic estimate), ``noise`` (choke share 0.003 %).
+       The bridge drives {dvdd}. ``power`` adds the synthesised sequencer's power (OpenSTA,
+       100 MHz), with the switching activity of a gate-level run of the bench's own frame, whose
+       record must equal the one the deck replays. Its clock tree and wires are left out.
+       ``noise`` prints the choke's share of the CDS variance.
+     - ``power`` (3.104 mW in ``signoff sim`` at typical, 0.358 mW of it the sequencer),
+       ``noise`` (choke share 0.003 %).
    * - R18
      - The 100 GOhm shunt drew about 8 pA from each undriven node near VREF, and a 0 pC frame at
        133 fF read 4.9 mV over 10 us.

@@ -91,8 +91,9 @@ The project needs these tools on the path.
 | Magic | draws and extracts readout_core from `layout/readout_core.tcl` |
 | KLayout Python module (`$PYTHON_EXE`) | marks the rppd bodies in the GDS, draws the layout picture |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog 13 | records the sequencer's outputs for the benches, and runs it inside ngspice for `make replay-check` |
-| Yosys and OpenSTA | the sequencer's power estimate in the power bench |
+| Icarus Verilog 13 | the sequencer's bench and reset test, records its outputs for the benches, and runs it inside ngspice for `make replay-check` |
+| Yosys and OpenSTA | the sequencer's power in the power bench |
+| OpenROAD flow scripts (`$FLOW_HOME`) | place and route of the sequencer in the `flow` bench |
 | signoff | the project's sign-off |
 | Python 3 with numpy, scipy, pytest, matplotlib | figures from bench data, tests |
 
@@ -114,8 +115,9 @@ its reason. CI prints it.
 | netlist/ | charge_integrator, readout_core and channel (SPICE) |
 | layout/ | Magic script of readout_core and its GDS helpers |
 | rtl/ | sequencer |
+| logic/ | sequencer bench, reset test and its OpenROAD flow settings |
 | bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
-| measure/ | figures from bench data files, the sequencer's power estimate |
+| measure/ | figures from bench data files, the sequencer's power and flow figures |
 | scripts/ | CPU report, crossings run, README results table |
 | signoff/ | configurations, locked limits, pending list |
 | doc/ | design review table, design notes, crossings, layout picture |
