@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist rtl layout plot sim test check signoff crossings replay-check clean
+.PHONY: all netlist rtl layout plot sim test check signoff crossings replay-check datasheet-plots clean
 
 all: netlist rtl layout
 
@@ -138,6 +138,14 @@ crossings: netlist rtl layout
 replay-check: netlist rtl layout
 	@echo "replay-check: chain replayed and co-simulated at typical, about 6 CPU minutes on 2 cores"
 	signoff sim bench/replay_check.toml chain chain_cosim --corner typical -j 2
+
+# Outside CI. It rewrites the datasheet's plots in doc/, and their tables in build/datasheet/.
+datasheet-plots: netlist rtl layout plot
+	@echo "datasheet-plots: noise (50 runs), timing (60 runs), settle and linearity at one corner each, about 9 CPU minutes and 7 minutes on 2 cores"
+	$(PYTHON) -m scripts.plot_noise --jobs 2
+	$(PYTHON) -m scripts.plot_timing --jobs 2
+	$(PYTHON) -m scripts.plot_slot
+	$(PYTHON) -m scripts.plot_linearity
 
 clean:
 	rm -rf build

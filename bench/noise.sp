@@ -10,10 +10,11 @@
 * integrates no leakage and the shunt adds no noise.
 .option rshunt=1e11
 
-* The acquisition path is held in its after-tracking state: integrator out of reset at 133 fF,
-* the whole 200 kOhm filter, and the A after cap on the filter. The CDS weighting of the tracked
-* node's spectrum assumes that the before sample is taken once the reset transient has settled
-* (SBEF about 19 us after IRST falls at this setting), so the reset noise cancels in the CDS.
+* The acquisition path is held in its after-tracking state: integrator out of reset at 133 fF
+* (code 1), the whole 200 kOhm filter, and the A after cap on the filter. The CDS weighting of
+* the tracked node's spectrum assumes that the before sample is taken once the reset transient
+* has settled (SBEF about 19 us after IRST falls at this setting), so the reset noise cancels in
+* the CDS.
 
 * ----------------------------------------------------------------------------
 * Supplies, references and line
@@ -27,8 +28,10 @@ vvpre     VPRE_SRC 0 0.8
 rvpre     VPRE_SRC VPRE 500
 cvpre     VPRE 0 100n
 
+* The line and the feedback code can be set by --at (cin, code) for the datasheet's sweep.
+.param cin=30p code=1
 iinput    0 LINE DC 0 AC 1
-cline     LINE 0 30p
+cline     LINE 0 {cin}
 rline     LINE IN 1k
 
 * The integrator has no DC path while out of reset. A 1 GH choke closes it for the operating
@@ -44,6 +47,15 @@ ldc       IN INT_OUT 1e9
 vhigh     HIGH 0 {vdd}
 vlow      LOW  0 0
 
+vsel3     SEL3  0 {vdd*floor(code/8)}
+vsel2     SEL2  0 {vdd*(floor(code/4)-2*floor(code/8))}
+vsel1     SEL1  0 {vdd*(floor(code/2)-2*floor(code/4))}
+vsel0     SEL0  0 {vdd*(code-2*floor(code/2))}
+vselb3    SELB3 0 {vdd*(1-floor(code/8))}
+vselb2    SELB2 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
+vselb1    SELB1 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
+vselb0    SELB0 0 {vdd*(1-code+2*floor(code/2))}
+
 * ----------------------------------------------------------------------------
 * Acquisition path
 * ----------------------------------------------------------------------------
@@ -51,7 +63,7 @@ vlow      LOW  0 0
 xbias AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
 
 xintegrator AVDD 0 IN INT_OUT VREF VREF IB_INT IB_CAS
-+ LOW HIGH LOW LOW LOW HIGH HIGH HIGH HIGH LOW
++ LOW HIGH SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0
 + LOW HIGH HIGH LOW charge_integrator
 
 xfilter INT_OUT FILT LOW LOW LOW HIGH HIGH HIGH LOW HIGH AVDD 0 bandwidth_filter
