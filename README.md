@@ -22,6 +22,10 @@ connected to the line, so nothing of the previous channel's level remains on the
            [sequencer] (SystemVerilog, 1.2 V) --> kit buffers --> 21 x [level_shifter]
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the pins, the frame and slot timing with the
+before-sample wait of every setting, power-up, the two-point test-mode calibration, the
+electrical table and the noise against input capacitance and feedback code.
+
 ## Results
 
 The table below was made by `scripts/results_table.py` from the limits files and the
@@ -73,13 +77,14 @@ and records its outputs for the replayed benches, runs the project's tests and t
 on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs, calls `make check` and
 prints the CPU time of every ngspice run and their sum.
 
-Three targets run outside CI and write what they found into `doc/`.
+Four targets run outside CI and write what they found into `doc/`.
 
 | Target | Runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the plan's crossings of the corners, into `doc/crossings.rst` |
 | `make replay-check` | the chain frames replayed and with the sequencer co-simulated, to compare their reads |
 | `make plot` | the layout picture `doc/readout_core.png` |
+| `make datasheet-plots` | the noise, timing, settle and linearity benches at one corner each, for the datasheet's plots in `doc/` |
 
 ## Tools
 
@@ -116,7 +121,7 @@ its reason. CI prints it.
 | rtl/ | sequencer |
 | bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
 | measure/ | figures from bench data files, the sequencer's power estimate |
-| scripts/ | CPU report, crossings run, README results table |
+| scripts/ | CPU report, crossings run, README results table, datasheet plots |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | design review table, design notes, crossings, layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, crossings, layout picture |
 | tests/ | tests of the measurement code, scripts and recorder, planted faults |
