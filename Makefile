@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist rtl layout plot sim test check signoff crossings replay-check clean
+.PHONY: all netlist rtl layout plot sim test check signoff crossings replay-check records clean
 
 all: netlist rtl layout
 
@@ -126,6 +126,11 @@ crossings: netlist rtl layout
 replay-check: netlist rtl layout
 	@echo "replay-check: chain replayed and co-simulated at typical, about 6 CPU minutes on 2 cores"
 	signoff sim bench/replay_check.toml chain chain_cosim --corner typical -j 2
+
+# Outside CI. It rewrites doc/records.rst and its two plots.
+records: netlist rtl layout
+	@echo "records: the model's block decks at 20 mismatch samples, then 2,000-frame noise and linearity records, about 5 CPU minutes and 3 minutes on 2 cores"
+	$(PYTHON) -m scripts.records --jobs 2
 
 clean:
 	rm -rf build

@@ -404,3 +404,43 @@ corners and samples from the "Total analysis time" of every run.log.
 
 The ripple bench's single runs took 975 s at typical and fast_hot and 1,281 s at slow_cold, over
 the 10 minutes allowed to one run, and with it the CI took 1,539 s of wall time.
+
+6. Model
+========
+
+The failures below were met while building the model and its command bench, at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - noise
+     - The model gave 587 e against the noise bench's 632 e, and 535 e with the amplifier's
+       measured spectrum in place of the fit. The 1 kOhm series resistance of the data line adds
+       about 3.5 nV/rtHz at the amplifier input, close to the amplifier's own white noise, and the
+       fit with a 1/f slope of exactly one missed the spectrum by up to 45 %.
+     - The line resistance is a term of its own, sqrt(4kT Rline) x Cline / Cf, and the flicker
+       slope is fitted from 100 Hz to 3 MHz (1.11). The model now gives 618 e, 2.2 % under the
+       bench.
+   * - amplifier, follower
+     - One copy of the amplifier and of the follower at each of 13 levels gave each level its own
+       mismatch draw, so a sample's gain and offset curves were not those of one device.
+     - One instance each, swept in level with ``alter``, with the levels of the amplifier from one
+       DC sweep.
+   * - amplifier
+     - The operating point at each level of the open-loop copy needed gmin stepping, and the deck
+       took 16 s.
+     - The level errors come from one DC sweep and the input capacitance and gm from a deck of
+       their own, so the deck takes 2.4 s.
+   * - residue
+     - The residue was the difference of two instances, one for each previous level. At a
+       mismatch sample it carried their offset difference, up to 3.6 mV of memory.
+     - One instance a target, its bus held at the previous level by a switch that opens at 6 ns,
+       run at both previous levels in one ngspice run.
+   * - bench log
+     - ngspice's notes on an operating point interleaved with the echoed values, and the value
+       line was refused as garbled.
+     - Values are kept in ngspice variables and echoed after the last analysis.

@@ -88,7 +88,8 @@ The ten findings of the first review are listed in the following table.
      - Only the change of OTA gain is counted, and the follower's input capacitance change is
        held within 15 fF.
      - ``linearity`` bench prints the deviation at the top of the range, and the follower's block
-       bench its input capacitance. The model's 2,000-frame record is not built yet.
+       bench its input capacitance. The model's 2,000-frame linearity record draws the crossover
+       step from 20 mismatch samples ("Model records", section 3).
    * - R10
      - Follower input reset onto VREF coupled one channel's signal into the others.
      - Crosstalk

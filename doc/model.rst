@@ -1,0 +1,209 @@
+.. ----------------------------------------------------------------------------
+.. model.rst  behavioural model of the channel, equations and parameters
+.. ----------------------------------------------------------------------------
+
+=================
+Channel model
+=================
+
+1. Design
+=========
+
+The channel model in ``model/`` gives the CDS output, nonlinearity, input noise, memory and
+supply coupling of the channel from a handful of block parameters. Each quantity is one
+function of ``model/equations.py``, written as its equation with numpy and scipy. The
+parameters are measured at one corner by the command bench ``model`` (``measure/model_bench.py``),
+which runs its own block decks through the corner's header and netlist, writes the parameter
+file ``model_parameters.json`` into its run folder, reads it back and prints the model's figures.
+The same bench simulates one transistor frame of the whole channel, 1 pC on set A at 2 pF with
+the extracted readout core, and prints ``model.agreement_pct``, the model's CDS output against
+that frame in percent. The specification's row "Model against transistors" holds it within
+1 %. No result is shared with another bench or kept between runs.
+
+2. Equations
+============
+
+The model's equations are given in the following table. Q is the input charge, Cf the feedback
+capacitance, Csum every other capacitance on the summing node, beta = Cf / (Cf + Csum), A(V) the
+amplifier's open-loop gain at output level V, Cs the sample cap, Cin(V) the follower's input
+capacitance, Cbus the bus line's load and T the CDS interval.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Quantity
+     - Equation
+     - Function
+   * - Integrator step
+     - Q = Cf dV + (Cf + Csum) g, with g the integral of dV / A(V) over the step. For a
+       constant A this is dV = Q / Cf x (1 - 1 / (A beta)).
+     - ``integrator_step``, ``charge_gain``
+   * - Sharing with the follower input
+     - Cs (Vc - V') = integral of Cin(v) dv from VPRE to V'
+     - ``shared_level``
+   * - Bus after the cap joins it
+     - V' + (Vos(V') + residue) x Cbus / (Cs + Cin + Cbus)
+     - ``bus_level``, ``bus_share``
+   * - CDS output
+     - read(VREF + dV) - read(VREF), each read through its own follower offset
+     - ``cds_output``
+   * - Nonlinearity
+     - worst deviation from the least-squares line over 0 to 3 pC, in % of the line's full scale
+     - ``nonlinearity``
+   * - Amplifier noise
+     - en(f) = ew sqrt(1 + (fc / f)^alpha)
+     - ``amplifier_density``
+   * - Tracking transfer
+     - one pole at (R + Ro) Cs, with Ro = 1 / (beta gm)
+     - ``tracking_transfer``
+   * - Noise at the tracked cap
+     - [en / beta, sqrt(4kTR), sqrt(4kT Rline) Cline / Cf] x abs(H(f))
+     - ``tracked_densities``
+   * - CDS weighting
+     - integral of v(f)^2 x 4 sin^2(pi f T) df
+     - ``cds_variance``
+   * - Readout kT/C
+     - 2kT / (Cs + Cbus) for the two bus connections
+     - ``readout_variance``
+   * - Input noise
+     - square root of the summed variances, over the charge gain, in electrons
+     - ``noise_electrons``
+   * - Memory
+     - precharge residue difference x Cbus / (Cs + Cbus)
+     - ``memory_error``
+   * - Supply coupling
+     - 2 x sum over odd k of 4a / (pi k) x abs(H(k f0)), for a square of amplitude a
+     - ``ripple_shift``
+
+The nonlinearity comes from the change of A over the output range, the change of Cin with level
+and the follower's offset against level, whose step at the crossover of its input pairs is
+carried by the offset table. The line resistance term is the data line's 1 kOhm series
+resistance, which drives the 30 pF line into the summing node like a charge source.
+
+3. Parameters
+=============
+
+The parameters and the decks that measure them are given in the following table. Every deck
+uses the channel's own cells at the corner, with the bias generator and the follower sinks of
+the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Parameter
+     - Deck and condition
+     - Typical value
+   * - A(V), 13 levels from 0.75 to 2.52 V
+     - ``amplifier``: one amplifier in open loop, closed at DC by a 1 PH choke, 1 Hz
+     - 91.5 to 100.4 dB
+   * - Amplifier input capacitance and gm
+     - ``summing``: output at 0.8 V, 100 kHz and 10 kHz
+     - 1.206 pF, 2.764 mS
+   * - ew, fc, alpha
+     - ``noise``: input-referred spectrum, output at 0.8 V, fitted from 100 Hz to 3 MHz
+     - 4.15 nV/rtHz, 35.4 kHz, 1.11
+   * - Vos(V) and Cin(V), 13 levels
+     - ``follower``: one follower precharging its 5 pF line, swept by its input
+     - -67.7 to 12.4 uV, 11.6 to 20.8 fF
+   * - Cf at codes 1 and 15
+     - ``passive``: bank driven at 100 kHz from 1.3 V
+     - 133.1 fF, 2.0002 pF
+   * - Cs and the core's own bus load
+     - ``passive``: the A after cap and BUSP of the extracted core
+     - 10.342 pF, 70.6 fF
+   * - Filter resistance at BW 0 and 3
+     - ``passive``: 0.2 uA through the string
+     - 25.5 kOhm, 199.9 kOhm
+   * - Precharge residue at 0.8 and 2.3 V
+     - ``residue``: one follower per target through its buffer and shifter, 170 ns after it joins
+       a bus left at 0.8 or 2.3 V
+     - -0.15 and 1.69 uV
+   * - Supply transfer at 10, 30, 50 and 70 MHz
+     - ``path``: integrator at 133 fF, BW 0, A after cap tracking, AC on AVDD or VSS
+     - AVDD 0.028 to 0.020, VSS 0.067 to 0.022
+
+The amplifier and follower curves are each swept on one instance, so a mismatch sample gives one
+device's curve. Bench conditions that are not circuit parameters (the 30 pF line and its 1 kOhm,
+the 1 pF pixel source, the 1.5 pF test cap and the 5 pF bus load) are constants of the bench.
+
+4. Figures
+==========
+
+The model's figures at each corner are given in the following table, from the run
+``signoff sim signoff/channel.toml model --corner typical,slow_cold,fast_hot -j 2`` of this
+commit's circuits. The transistor frame is the chain bench's first frame, 1 pC on set A at 2 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Transistor frame, CDS output (V)
+     - 0.49867
+     - 0.45370
+     - 0.55358
+   * - Model, CDS output (V)
+     - 0.49923
+     - 0.45415
+     - 0.55410
+   * - Agreement (%)
+     - 0.112
+     - 0.101
+     - 0.095
+   * - Nonlinearity, no mismatch (% FS)
+     - 0.0089
+     - 0.0077
+     - 0.0084
+   * - Input noise at 133 fF, BW 3, 20 us (e rms)
+     - 618
+     - 571
+     - 715
+   * - Memory at 0.8 and 2.3 V (uV)
+     - -0.05 and 0.56
+     - -0.02 and -16.2
+     - 0.01 and -0.02
+   * - Supply coupling, AVDD and VSS (mV)
+     - 1.07 and 2.13
+     - 0.96 and 1.80
+     - 1.19 and 2.54
+   * - ngspice CPU of the bench (s)
+     - 42.2
+     - 54.8
+     - 39.3
+
+The transistor frame takes 31 to 43 s of each run and the block decks 10 to 12 s. The three runs
+took 153 s of process CPU in all, Python included.
+
+The noise bench gave 631.9 e at typical with this commit's circuits, 2.2 % above the model. The
+transistor benches of the CI of commit 054a846 gave a nonlinearity of 0.025 to 0.029 %, a memory
+error of at most 0.026 mV and a supply coupling of at most 0.58 mV on AVDD and -2.49 to 5.26 mV on
+VSS at typical. The model leaves out the level dependence of the switches' charge injection,
+which sets most of the nonlinearity and memory error of the transistor benches, and the reset
+pedestal that the VSS ripple leaves on the 30 pF line, which sets the VSS coupling. Its supply
+figure is the direct coupling to the tracked cap during acquisition alone. Only the CDS output is
+judged against the transistors.
+
+5. Records
+==========
+
+`make records` runs the block decks at 20 mismatch samples at typical and draws 2,000-frame
+noise and linearity records from their spread, with a fixed seed. The records, their command,
+their commit and their failures are given in the document "Model records". The linearity record
+draws the follower's crossover offset step from the samples: its offset moved by up to 9.5 mV
+across the crossover in a sample, and after the bus share of one third the worst of 100 drawn
+channels bowed by 0.17 % FS against the 0.2 % limit, which the nominal corners do not show.
+
+6. Planted fault
+================
+
+The fault ``tests/faults/feedback_unit_width.patch`` draws the 1067 fF unit of the feedback bank
+25.62 um square instead of 26.62 um, so the 2 pF code falls to 1.9217 pF. At typical the chain
+bench then read 0.51905 V, outside the 0.485 to 0.515 V window of the row "Whole channel, CDS
+output for 1 pC at 2 pF", and the model bench read the same bank, gave 0.51963 V and agreed within
+0.11 %. The agreement row itself was shown once to fail: a frame driven with 1.02 pC against the
+model's 1 pC read -1.85 %.

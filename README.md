@@ -73,12 +73,17 @@ and records its outputs for the replayed benches, runs the project's tests and t
 on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs, calls `make check` and
 prints the CPU time of every ngspice run and their sum.
 
-Three targets run outside CI and write what they found into `doc/`.
+The channel model (`model/`, described in the document "Channel model") is fitted at each
+corner by the `model` bench, which runs its own block decks and one transistor frame and prints
+the model's figures and its agreement with that frame.
+
+Four targets run outside CI and write what they found into `doc/`.
 
 | Target | Runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the plan's crossings of the corners, into `doc/crossings.rst` |
 | `make replay-check` | the chain frames replayed and with the sequencer co-simulated, to compare their reads |
+| `make records` | the model's block decks at 20 mismatch samples and its 2,000-frame noise and linearity records, into `doc/records.rst` |
 | `make plot` | the layout picture `doc/readout_core.png` |
 
 ## Tools
@@ -115,8 +120,9 @@ its reason. CI prints it.
 | layout/ | Magic script of readout_core and its GDS helpers |
 | rtl/ | sequencer |
 | bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
-| measure/ | figures from bench data files, the sequencer's power estimate |
-| scripts/ | CPU report, crossings run, README results table |
+| model/ | the channel model's equations, its parameter file and the records' draws |
+| measure/ | figures from bench data files, the sequencer's power estimate, the model's command bench and its decks |
+| scripts/ | CPU report, crossings run, model records, README results table |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | design review table, design notes, crossings, layout picture |
+| doc/ | design review table, design notes, crossings, model and its records, layout picture |
 | tests/ | tests of the measurement code, scripts and recorder, planted faults |
