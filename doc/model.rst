@@ -2,9 +2,9 @@
 .. model.rst  behavioural model of the channel, equations and parameters
 .. ----------------------------------------------------------------------------
 
-=================
+=============
 Channel model
-=================
+=============
 
 1. Design
 =========
@@ -132,8 +132,8 @@ the 1 pF pixel source, the 1.5 pF test cap and the 5 pF bus load) are constants 
 ==========
 
 The model's figures at each corner are given in the following table, from the run
-``signoff sim signoff/channel.toml model --corner typical,slow_cold,fast_hot -j 2`` of this
-commit's circuits. The transistor frame is the chain bench's first frame, 1 pC on set A at 2 pF.
+``signoff sim signoff/channel.toml model --corner typical,slow_cold,fast_hot -j 2`` on the
+circuits of commit b791d18 with the model of commit 9e3ab7c. The transistor frame is the chain bench's first frame, 1 pC on set A at 2 pF.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ commit's circuits. The transistor frame is the chain bench's first frame, 1 pC o
 The transistor frame takes 31 to 43 s of each run and the block decks 10 to 12 s. The three runs
 took 153 s of process CPU in all, Python included.
 
-The noise bench gave 631.9 e at typical with this commit's circuits, 2.2 % above the model. The
+The noise bench gave 631.9 e at typical on the same circuits, 2.2 % above the model. The
 transistor benches of the CI of commit 054a846 gave a nonlinearity of 0.025 to 0.029 %, a memory
 error of at most 0.026 mV and a supply coupling of at most 0.58 mV on AVDD and -2.49 to 5.26 mV on
 VSS at typical. The model leaves out the level dependence of the switches' charge injection,
@@ -193,10 +193,15 @@ judged against the transistors.
 
 `make records` runs the block decks at 20 mismatch samples at typical and draws 2,000-frame
 noise and linearity records from their spread, with a fixed seed. The records, their command,
-their commit and their failures are given in the document "Model records". The linearity record
-draws the follower's crossover offset step from the samples: its offset moved by up to 9.5 mV
-across the crossover in a sample, and after the bus share of one third the worst of 100 drawn
-channels bowed by 0.17 % FS against the 0.2 % limit, which the nominal corners do not show.
+their commit and their failures are given in the document "Model records". The noise record read
+610.8 e rms (592.5 to 630.4 e at 95 %) against the model's 616.4 e.
+
+The linearity record draws the follower's crossover offset step from the samples, which the
+nominal corners do not show. Between 0.75 and 2.52 V the follower's offset moved by 11.3 mV rms
+over the 20 samples and by 29.0 mV at most. After the bus share of one third, two samples alone
+gave a model nonlinearity of 0.148 and 0.163 % FS, and the worst of 100 drawn channels 0.172 %
+FS with noise, against the 0.2 % limit. No transistor run with mismatch has checked this figure
+yet.
 
 6. Planted fault
 ================
