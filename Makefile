@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist rtl layout plot sim test check signoff crossings replay-check datasheet-plots clean
+.PHONY: all netlist rtl layout plot sim test check signoff crossings replay-check datasheet-plots records clean
 
 all: netlist rtl layout
 
@@ -146,6 +146,11 @@ datasheet-plots: netlist rtl layout plot
 	$(PYTHON) -m scripts.plot_timing --jobs 2
 	$(PYTHON) -m scripts.plot_slot
 	$(PYTHON) -m scripts.plot_linearity
+
+# Outside CI. It rewrites doc/records.rst and its two plots.
+records: netlist rtl layout
+	@echo "records: the model's block decks at 20 mismatch samples, then 2,000-frame noise and linearity records, about 5 CPU minutes and 3 minutes on 2 cores"
+	$(PYTHON) -m scripts.records --jobs 2
 
 clean:
 	rm -rf build

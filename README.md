@@ -77,12 +77,17 @@ and records its outputs for the replayed benches, runs the project's tests and t
 on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs, calls `make check` and
 prints the CPU time of every ngspice run and their sum.
 
+The channel model (`model/`, described in the document "Channel model") is fitted at each
+corner by the `model` bench, which runs its own block decks and one transistor frame and prints
+the model's figures and its agreement with that frame.
+
 Four targets run outside CI and write what they found into `doc/`.
 
 | Target | Runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the plan's crossings of the corners, into `doc/crossings.rst` |
 | `make replay-check` | the chain frames replayed and with the sequencer co-simulated, to compare their reads |
+| `make records` | the model's block decks at 20 mismatch samples and its 2,000-frame noise and linearity records, into `doc/records.rst` |
 | `make plot` | the layout picture `doc/readout_core.png` |
 | `make datasheet-plots` | the noise, timing, settle and linearity benches at one corner each, for the datasheet's plots in `doc/` |
 
@@ -122,8 +127,9 @@ its reason. CI prints it.
 | rtl/ | sequencer |
 | logic/ | sequencer bench, reset test and its OpenROAD flow settings |
 | bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
-| measure/ | figures from bench data files, the sequencer's power and flow figures |
-| scripts/ | CPU report, crossings run, README results table, datasheet plots |
+| model/ | the channel model's equations, its parameter file and the records' draws |
+| measure/ | figures from bench data files, the sequencer's power and flow figures, the model's command bench and its decks |
+| scripts/ | CPU report, crossings run, model records, README results table, datasheet plots |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | datasheet and its plots, design review table, design notes, crossings, layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, crossings, model and its records, layout picture |
 | tests/ | tests of the measurement code, scripts and recorder, planted faults |
