@@ -20,7 +20,7 @@ module ripple_schedule;
     localparam int RELEASE  = 200;     // RST_N release
     localparam int FIRST    = 500;     // first IRST rise
     localparam int RESET    = 1000;    // IRST high
-    localparam int WAIT     = 7500;    // IRST fall to SBEF fall, 5 tau_total at slow_cold
+    localparam int WAIT     = 9400;    // IRST fall to SBEF fall, reset hold and 5 tau_total at slow_cold
     localparam int INTERVAL = 5000;    // CDS interval, whole periods
     localparam int GAP      = 300;     // SAFT fall to the next IRST rise
     localparam int SELECT   = 100;     // AB_SEL change before IRST rise

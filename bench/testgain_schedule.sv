@@ -11,9 +11,10 @@ module testgain_schedule;
     // ------------------------------------------------------------------------
 
     // Frames 0 to 4 run their codes on A and B in turn in test mode, and frame 5 only reads.
-    // Each sample waits about five closed-loop time constants of its code at slow_cold, which
-    // at 133 fF is 6 us from IRST fall to the before sample and 10 us from there to the after
-    // sample. Each frame starts a gap after the previous after sample.
+    // Each before sample waits the integrator reset's hold and five tau_total of its code at
+    // BW = 0 and slow_cold after IRST falls, which at 133 fF is 9.4 us, and each after sample at
+    // least five tau_total after the plate steps. Each frame starts a gap after the previous
+    // after sample.
     localparam int FRAMES  = 5;
     localparam int RELEASE = 200;     // RST_N release
     localparam int FIRST   = 500;     // first IRST rise
@@ -24,7 +25,7 @@ module testgain_schedule;
 
     // Feedback code, IRST rise to SBEF fall and CDS interval of each frame
     int code        [FRAMES] = '{    1,     2,     4,     8,    15};
-    int before_delay[FRAMES] = '{ 7000,  5000,  3500,  3000,  3000};
+    int before_delay[FRAMES] = '{10400,  6900,  5100,  4300,  3900};
     int interval    [FRAMES] = '{10000,  6000,  4000,  3000,  3000};
 
     // ------------------------------------------------------------------------

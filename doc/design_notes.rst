@@ -139,8 +139,25 @@ The failures below were met in the channel benches.
        node's ripple of that instant, and the loop moves that charge onto Cf. The output then
        carries a pedestal of up to about 0.4 V at 133 fF, which is still settling at the before
        sample.
-     - Not mended yet. With the integrator reset released 100 ns after the bypass opens (a
-       sequencer variant outside the project), the same bench gives 0.05 to 1.82 mV at typical.
+     - The sequencer holds the integrator reset after the bypass opens, so the line keeps the
+       summing node's level with the sample caps already off the output. With a 100 ns hold
+       (10 cycles) VSS gave at most 1.97 mV at typical, 1.77 mV at slow_cold and 2.18 mV at
+       fast_hot, and with 300 ns 1.72, 1.25 and 2.09 mV (``ripple`` bench, one corner each). A
+       longer wait before the before sample (10 us in place of 7.5 us) moved fast_hot only from
+       2.09 to 2.08 mV, so what was left is no settling tail. See the next row.
+   * - ripple
+     - With the reset held, the rest of the VSS shift is the filter's residue. The output is
+       held against VREF while the sample caps sit on VSS, and at BW = 0 the one-pole filter
+       leaves 0.069 (typical) to 0.083 (fast_hot) of the 10 MHz VSS ripple across the tracked
+       cap (``.ac`` of the acquisition path out of reset), which two samples on opposite ripple
+       levels turn into up to 1.7 mV.
+     - 2 pF from the integrator output to VSS cut that residue to 0.031 at fast_hot, but it
+       loads the summing node while the reset is held. It gave 1.84 mV at fast_hot and -3.33 and
+       -5.08 mV at typical and slow_cold at one phase, and was taken out. A second pole inside
+       the filter instead, its fixed 25 kOhm split into two halves with 2 pF to VSS between
+       them (C1 of bandwidth_filter), leaves 0.040 at fast_hot and adds 0.25 us to tau_total at
+       133 fF and BW = 0 (1.55 to 1.80 us at slow_cold, ``bench/timing.sp``). With the 300 ns
+       hold, VSS gave 0.80 mV at typical, -0.66 mV at slow_cold and 1.04 mV at fast_hot.
    * - memory (drawn core)
      - On the drawn core alone the memory row failed, although met, because its deck held the
        bias generators and level shifters, which have no layout.
@@ -174,9 +191,23 @@ The failures below were met in the channel benches.
        over the 10 minutes allowed to one run.
      - A frame whose two samples sat at the same ripple level, whose interval was no odd multiple
        of half the period, was dropped from each supply. Loosening the charge tolerance (chgtol
-       1e-13) saved 20 % but moved figures by up to 0.11 mV, a square from a B-source with no
-       breakpoints stepped over its edges, and KLU was no faster on this deck, so none of these
-       was kept. The run is still over 10 minutes.
+       1e-13) saved 20 % but moved figures by up to 0.11 mV and a square from a B-source with no
+       breakpoints stepped over its edges, so neither was kept. KLU saved 9 % on a short copy
+       of the deck and is kept (below). The run was still over 10 minutes.
+   * - ripple
+     - After those levers the single run still took 696 s of CPU at typical, and 1,381 s at
+       slow_cold in CI, which also set the CI's wall time.
+     - Each supply is rippled in a run of its own (``bench/ripple.py`` runs ``ripple.sp`` three
+       times side by side), with its two reference frames, the opening frame and the four judged
+       frames, and KLU factors the matrix. At typical the three runs took 191, 154 and 236 s of
+       CPU and 4 minutes of wall time, with every figure within 0.01 mV of the single run.
+   * - testgain, chain, linearity, ripple
+     - The timing bench (``bench/timing.sp``) gave tau_total at slow_cold of 1.55 us at 133 fF
+       and 0.454 us at 2 pF, both at BW = 0, above the plan's estimates. The benches took the
+       before sample 6 us (testgain, 133 fF), 2 us (chain, linearity, 2 pF) and 7.5 us
+       (ripple) after IRST fell, less than the integrator reset's hold and five tau_total.
+     - Every schedule now waits the hold and five tau_total of its code at slow_cold, with the
+       filter's C1, from the table in the datasheet (9.4 us at 133 fF, 2.9 us at 2 pF).
    * - pedestal
      - Five of twenty mismatch samples still stopped on "timestep too small" at a shifter's
        switching, since the shifter's latch and driver nodes had no capacitance but the devices'.

@@ -181,12 +181,13 @@ the typical corner unless a corner is named.
        SBEF 7.5 us after IRST falls. The AVDD path was the PMOS halves of the switches that sit at
        VREF (the reset switch, the bank's and test plate's VREF switches), whose wells and gates on
        AVDD coupled into the summing node and plates. They are gone, and AVDD and DVDD now meet
-       the row. VSS still misses it, mainly through the ripple that the line keeps on the summing
-       node when the reset opens. Releasing the reset after the bypass opens is the measured
-       remedy, not yet in the sequencer. A filter on the input pair's cascode gates cut a smaller
-       path at 10 MHz but left the row missed and stopped the start-up transient at two
-       crossings, so it was taken out.
-     - ``ripple`` bench. The VSS miss stands on the pending list with its figures and attempts.
+       the row. VSS missed it through the ripple that the line keeps on the summing node when
+       the reset opens and through the filter's 10 MHz residue on the VSS-referred sample caps.
+       The sequencer now opens the integrator reset 300 ns after the bypass, and the filter has
+       a second pole (2 pF between the halves of its fixed resistor). A filter on the input
+       pair's cascode gates cut a smaller path at 10 MHz but left the row missed and stopped the
+       start-up transient at two crossings, so it was taken out.
+     - ``ripple`` bench, one run per rippled supply at each corner (design notes, section 2).
    * - R14
      - A bus that crossed into the 1 mV band during precharge and left it at the connect passed
        the settling row.

@@ -17,7 +17,7 @@ module sequencer_bench;
     localparam int FRAME_COUNT   = 2000;
     localparam int SHOWN         = 6;       // failures printed in full for each case
     localparam int CASES         = 32;
-    localparam int RESET_HOLD    = 10;
+    localparam int RESET_HOLD    = 30;
 
     // ------------------------------------------------------------------------
     // Pins, sequencer and model

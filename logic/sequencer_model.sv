@@ -43,7 +43,7 @@ module sequencer_model
     localparam int READ_HOLD_LAST = SLOT + 1;
     localparam int LOCKOUT_LAST   = SLOT + 2;
 
-    localparam int RESET_HOLD     = 10;
+    localparam int RESET_HOLD     = 30;
 
     // ------------------------------------------------------------------------
     // State

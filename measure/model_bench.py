@@ -103,13 +103,20 @@ def table(values, name, labels, source):
     return [found[label] for label in labels]
 
 
+# Frames and tail of the chain bench's record, as the Makefile sets them
+CHAIN_RECORD = {"FRAMES": 3, "TAIL": 2000}
+
+
 def chain_record(folder):
     """The chain bench's sequencer record, made again in the run folder."""
     folder = pathlib.Path(folder)
     compiled, record = folder / "chain_record.vvp", folder / "chain_record.inc"
-    sources = [ROOT / "bench" / "chain_schedule.sv", ROOT / "bench" / "sequencer_record.sv", ROOT / "rtl" / "sequencer.sv"]
-    steps = [["iverilog", "-g2012", "-o", str(compiled), "-s", "chain_schedule", *map(str, sources)],
-             ["vvp", "-n", str(compiled), f"+schedule=bench/chain_schedule.sv", f"+out={record}"]]
+    sources = [ROOT / "bench" / "periodic_schedule.sv", ROOT / "bench" / "sequencer_record.sv", ROOT / "rtl" / "sequencer.sv"]
+    frames, tail = CHAIN_RECORD["FRAMES"], CHAIN_RECORD["TAIL"]
+    steps = [["iverilog", "-g2012", "-o", str(compiled), "-s", "periodic_schedule",
+              "-P", f"periodic_schedule.FRAMES={frames}", "-P", f"periodic_schedule.TAIL={tail}", *map(str, sources)],
+             ["vvp", "-n", str(compiled), f"+schedule=bench/periodic_schedule.sv,FRAMES={frames},TAIL={tail}",
+              f"+out={record}"]]
     for step in steps:
         done = subprocess.run(step, cwd=ROOT, capture_output=True, text=True)
         if done.returncode != 0:

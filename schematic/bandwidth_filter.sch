@@ -7,8 +7,9 @@ E {}
 T {----------------------------------------------------------------
 bandwidth_filter.sch  switchable rppd RC filter with reset bypass
 ----------------------------------------------------------------} 0 -260 0 0 0.3 0.3 {}
-T {R1 to R8: 25k rppd units, w 1u for matching, one bend each} 0 -120 0 0 0.2 0.2 {}
-T {R1 fixed, R2 bypassed by BYP0, R3 and R4 by BYP1, R5 to R8 by BYP2} 0 -95 0 0 0.2 0.2 {}
+T {R2 to R8: 25k rppd units, R1 and R9 12.5k halves, w 1u for matching} 0 -120 0 0 0.2 0.2 {}
+T {R1 and R9 fixed, R2 bypassed by BYP0, R3 and R4 by BYP1, R5 to R8 by BYP2} 0 -95 0 0 0.2 0.2 {}
+T {C1: 2 pF between the fixed halves, a second pole against the VSS ripple residue at 10 MHz} 0 -20 0 0 0.2 0.2 {}
 T {M1 to M6: bypass T-gates, 120 to 240 ohm each over 0.8 to 2.5 V} 0 -70 0 0 0.2 0.2 {}
 T {M7, M8: reset bypass, 200 to 400 ohm so the integrator drives the caps} 0 -45 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 100 0 0 {name=p1 lab=IN}
@@ -23,9 +24,15 @@ C {devices/ipin.sym} -300 420 0 0 {name=p9 lab=RST}
 C {devices/ipin.sym} -300 460 0 0 {name=p10 lab=RSTB}
 C {devices/iopin.sym} -300 500 0 0 {name=p11 lab=AVDD}
 C {devices/iopin.sym} -300 540 0 0 {name=p12 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R1 w=1u l=47.9u model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R1 w=1u l=23.95u model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 200 170 0 1 {name=l1 lab=IN}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l2 lab=N1}
+C {devices/lab_pin.sym} 200 230 0 1 {name=l2 lab=N0}
+C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=R9 w=1u l=23.95u model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {devices/lab_pin.sym} 200 670 0 1 {name=l90 lab=N0}
+C {devices/lab_pin.sym} 200 730 0 1 {name=l91 lab=N1}
+C {sg13g2_pr/cap_cmim.sym} 460 700 0 0 {name=C1 w=36.5u l=36.5u model=cap_cmim m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 670 0 1 {name=l92 lab=N0}
+C {devices/lab_pin.sym} 460 730 0 1 {name=l93 lab=VSS}
 C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=R2 w=1u l=47.9u model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 460 170 0 1 {name=l3 lab=N1}
 C {devices/lab_pin.sym} 460 230 0 1 {name=l4 lab=N2}

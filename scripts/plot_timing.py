@@ -9,6 +9,7 @@ datasheet."""
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -22,17 +23,26 @@ CORNER = "slow_cold"
 BWS    = [0, 1, 2, 3]
 CODES  = list(range(1, 16))
 
-# The sequencer opens the integrator reset 126 ns after IRST falls and opens the before cap
-# 26 ns after SBEF falls, both on the 10 ns clock, so SBEF may fall 100 ns after IRST plus the
-# settling wait.
-RESET_OPENS_NS  = 126
+# The sequencer opens the bypass and the before cap 26 ns after IRST and SBEF fall, and the
+# integrator reset RESET_HOLD clock cycles after the bypass, so SBEF may fall the hold after
+# IRST plus the settling wait.
+SEQUENCER       = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv"
+CLOCK_NS        = 10
 SAMPLE_TAKEN_NS = 26
 
 
-def sbef_delay_us(wait_us):
+def reset_hold_ns(path=SEQUENCER):
+    """The integrator reset's hold after the bypass, from the sequencer's RESET_HOLD."""
+    found = re.findall(r"localparam\s+int\s+RESET_HOLD\s*=\s*(\d+)\s*;", pathlib.Path(path).read_text())
+    if len(found) != 1:
+        raise SystemExit(f"plot_timing: error: {path}: no single RESET_HOLD parameter")
+    return int(found[0]) * CLOCK_NS
+
+
+def sbef_delay_us(wait_us, hold_ns):
     """Shortest IRST fall to SBEF fall, on the 10 ns clock, for a settling wait."""
-    cycles = round((wait_us * 1000 + RESET_OPENS_NS - SAMPLE_TAKEN_NS) / 10, 6)
-    return math.ceil(cycles) * 10 / 1000
+    cycles = round((wait_us * 1000 + hold_ns) / CLOCK_NS, 6)
+    return math.ceil(cycles) * CLOCK_NS / 1000
 
 
 def main(arguments=None):
@@ -42,6 +52,7 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args(arguments)
     out = pathlib.Path(options.out)
+    hold_ns = reset_hold_ns()
 
     try:
         revision = sim.commit()
@@ -61,7 +72,7 @@ def main(arguments=None):
     rows = ["bw,code,tau_us,wait_us,settle_us,sbef_delay_us"]
     for (bw, code), found in sorted(table.items()):
         rows.append(f"{bw},{code},{found['tau_us']:.3f},{found['wait_us']:.2f},{found['settle_us']:.2f},"
-                    f"{sbef_delay_us(found['wait_us']):.2f}")
+                    f"{sbef_delay_us(found['wait_us'], hold_ns):.2f}")
     csv = out / "timing.csv"
     csv.parent.mkdir(parents=True, exist_ok=True)
     csv.write_text("\n".join(rows) + "\n")
@@ -70,7 +81,7 @@ def main(arguments=None):
     # Plot
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for bw in BWS:
-        axes.plot(CODES, [sbef_delay_us(table[bw, code]["wait_us"]) for code in CODES], "o-",
+        axes.plot(CODES, [sbef_delay_us(table[bw, code]["wait_us"], hold_ns) for code in CODES], "o-",
                   markersize=3, label=f"BW {bw}")
     axes.set_xlabel("CF code (133 fF steps)")
     axes.set_ylabel("IRST fall to SBEF fall (us)")

@@ -108,4 +108,17 @@ def test_missing_deck_fails(tmp_path):
 
 @pytest.mark.parametrize("wait_us, delay_us", [(2.0, 2.1), (2.1, 2.2), (2.001, 2.11), (18.573, 18.68), (0.0, 0.1)])
 def test_sbef_delay_adds_the_reset_hold_and_rounds_up_to_the_clock(wait_us, delay_us):
-    assert plot_timing.sbef_delay_us(wait_us) == pytest.approx(delay_us)
+    assert plot_timing.sbef_delay_us(wait_us, 100) == pytest.approx(delay_us)
+
+
+def test_reset_hold_read_from_the_sequencer(tmp_path):
+    rtl = tmp_path / "sequencer.sv"
+    rtl.write_text("    localparam int RESET_HOLD      = 30;\n")
+    assert plot_timing.reset_hold_ns(rtl) == 300
+
+
+def test_sequencer_without_reset_hold_fails(tmp_path):
+    rtl = tmp_path / "sequencer.sv"
+    rtl.write_text("    localparam int SLOT_LAST = 26;\n")
+    with pytest.raises(SystemExit, match="RESET_HOLD"):
+        plot_timing.reset_hold_ns(rtl)
