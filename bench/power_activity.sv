@@ -8,7 +8,8 @@
 // ends there, before the schedule writes its record. Without them the schedule runs as it is.
 module power_activity;
 
-    power_schedule schedule ();
+    // The power bench's record, with the frames and tail that the Makefile gives it
+    periodic_schedule #(.FRAMES(2), .TAIL(100)) schedule ();
 
     longint from_ns, to_ns;
     string  path;

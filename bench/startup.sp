@@ -54,10 +54,11 @@ xzload_foln ZERO_FOLN  ZERO_FOLN  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 xzload_folp ZERO_FOLP  ZERO_FOLP  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 .ic v(xbias_zero.vn)=0 v(xbias_zero.vp)={vdd}
 
-* Gear integration, since with the trapezoidal rule the ramp stopped on "timestep too small" at
-* a buffer input at slow_cold.
-.options method=gear
-.tran 10n {stop}
+* Trapezoidal integration with a 2 ns step limit. With the filter's C1 the ramp stopped on
+* "timestep too small" at a buffer input under gear integration at every corner, and without
+* the step limit at ff, 0 C.
+.options method=trap
+.tran 10n {stop} 0 2n
 
 .control
 set num_threads=1

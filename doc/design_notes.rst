@@ -186,6 +186,12 @@ The failures below were met in the channel benches.
        at a 1 ns step limit alike.
      - Gear integration in the start-up deck. The row then gave 0.147 to 0.151 us at the three
        corners, and the planted start-up fault still printed 1000 us at typical and slow_cold.
+   * - startup
+     - With the filter's C1 in, the gear-integrated ramp stopped on "timestep too small" at a
+       buffer input near 0.92 us at every corner. Trapezoidal integration alone ran at the three
+       corners but stopped at ff, 0 C.
+     - Trapezoidal integration with a 2 ns step limit. It ran at the three corners and at the
+       four crossings of ``make crossings`` (0.125 to 0.159 us, ``signoff sim`` one run each).
    * - ripple
      - The full-channel ripple run took 1,539 s of CPU at typical and 2,062 s at slow_cold in CI,
        over the 10 minutes allowed to one run.

@@ -13,7 +13,7 @@ from measure.figures import MeasureError
 
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
 SOURCE   = ROOT / "rtl" / "sequencer.sv"
-SCHEDULE = ROOT / "bench" / "power_schedule.sv"
+SCHEDULE = ROOT / "bench" / "periodic_schedule.sv"
 RECORDER = ROOT / "bench" / "sequencer_record.sv"
 WRAPPER  = ROOT / "bench" / "power_activity.sv"
 RECORD   = ROOT / "build" / "power_record.inc"
@@ -127,7 +127,7 @@ def simulate(netlist, folder, record):
          str(RECORDER), str(netlist)] + [str(path) for path in functional_models(folder)], folder)
 
     gate_record = folder / "power_gate_record.inc"
-    run(["vvp", "-n", str(program), f"+schedule={SCHEDULE.relative_to(ROOT)}", f"+out={gate_record}"], folder)
+    run(["vvp", "-n", str(program), f"+schedule={SCHEDULE.relative_to(ROOT)},FRAMES=2,TAIL=100", f"+out={gate_record}"], folder)
     if not gate_record.is_file():
         raise MeasureError("the gate-level power schedule wrote no record")
     if gate_record.read_text() != pathlib.Path(record).read_text():
