@@ -120,7 +120,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist rtl layout
-	@echo "signoff: every bench at every corner, about 25 minutes on 8 cores and 115 CPU minutes"
+	@echo "signoff: every bench at every corner, about 12 minutes on 8 cores and 70 CPU minutes"
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cpu_report.py  ngspice CPU time of every sign-off run
+# cpu_report.py  ngspice analysis time of every sign-off run
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -7,14 +7,14 @@ import pathlib
 import re
 import sys
 
-CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+ANALYSIS_LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
 
 
 def run_seconds(log):
-    """CPU seconds of one ngspice run from its rusage line, or None where it has none."""
+    """Analysis seconds of one ngspice run from its rusage line (elapsed, not CPU), or None."""
     seconds = None
     for line in log.read_text(errors="replace").splitlines():
-        found = CPU_LINE.match(line.strip())
+        found = ANALYSIS_LINE.match(line.strip())
         if found:
             seconds = float(found.group(1))
     return seconds
@@ -40,7 +40,7 @@ def report(folder):
         else:
             total += seconds
             lines.append(f"{name:60s}  {seconds:9.1f} s")
-    lines.append(f"{'sum of ' + str(len(logs) - missing) + ' runs':60s}  {total:9.1f} s = {total / 60:.1f} CPU min")
+    lines.append(f"{'sum of ' + str(len(logs) - missing) + ' runs':60s}  {total:9.1f} s = {total / 60:.1f} min")
     if missing:
         lines.append(f"{missing} runs printed no rusage line and are not in the sum")
     return lines

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_cpu_report.py  CPU sum of the sign-off runs
+# test_cpu_report.py  analysis time of the sign-off runs
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -27,7 +27,7 @@ def test_runs_are_listed_and_summed(tmp_path):
     write_log(tmp_path, "spec/chain/slow_cold", 59.5)
     lines = cpu_report.report(tmp_path)
     assert any("spec/chain/typical" in line and "120.5 s" in line for line in lines)
-    assert "180.0 s = 3.0 CPU min" in lines[-1]
+    assert "180.0 s = 3.0 min" in lines[-1]
 
 
 def test_run_without_rusage_is_named_and_left_out(tmp_path):
@@ -36,7 +36,7 @@ def test_run_without_rusage_is_named_and_left_out(tmp_path):
     lines = cpu_report.report(tmp_path)
     assert any("fast_hot" in line and "no rusage line" in line for line in lines)
     assert "1 runs printed no rusage line" in lines[-1]
-    assert "60.0 s = 1.0 CPU min" in lines[-2]
+    assert "60.0 s = 1.0 min" in lines[-2]
 
 
 def test_missing_folder_fails(tmp_path):
