@@ -75,7 +75,8 @@ row held.
 `make check` netlists the leaf cells, draws and extracts the readout core, compiles the sequencer
 and records its outputs for the replayed benches, runs the project's tests and then `signoff run`
 on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs, calls `make check` and
-prints the CPU time of every ngspice run and their sum.
+prints the analysis time of every ngspice run, their sum and the CPU time of all that `make check`
+ran. ngspice's analysis time is elapsed time, so it exceeds the CPU time when runs share the cores.
 
 The channel model (`model/`, described in the document "Channel model") is fitted at each
 corner by the `model` bench, which runs its own block decks and one transistor frame and prints
