@@ -160,10 +160,10 @@ def only_run(runs):
 def commit():
     """Short hash of HEAD, marked when the sources have changes, for the plots' captions.
 
-    The plots in doc/ are left out, since they are what the scripts rewrite."""
+    doc/ is left out, since it holds the plots that the scripts rewrite and text that no run reads."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if head.returncode != 0:
         raise RunError("not in a git checkout")
     status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                             ":(exclude)doc/*.png"], capture_output=True, text=True)
+                             ":(exclude)doc"], capture_output=True, text=True)
     return head.stdout.strip() + (" with changes" if status.stdout.strip() else "")

@@ -88,7 +88,7 @@ def main(arguments=None):
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Timing bench, slow_cold, 5 tau_total + 0.1 us ({revision})", fontsize=8)
+    axes.set_title(f"Timing bench, slow_cold, 5 tau_total + {hold_ns / 1000:g} us ({revision})", fontsize=8)
     figure.tight_layout()
     figure.savefig(options.plot, metadata={"Software": "scripts/plot_timing.py"})
     print(f"plot_timing: wrote {options.plot} and {csv}")
