@@ -141,7 +141,7 @@ replay-check: netlist rtl layout
 
 # Outside CI. It rewrites the datasheet's plots in doc/, and their tables in build/datasheet/.
 datasheet-plots: netlist rtl layout plot
-	@echo "datasheet-plots: noise (50 runs), timing (60 runs), settle and linearity at one corner each, about 9 CPU minutes and 7 minutes on 2 cores"
+	@echo "datasheet-plots: noise (40 runs), timing (60 runs), settle and linearity at one corner each, about 9 CPU minutes and 7 minutes on 2 cores"
 	$(PYTHON) -m scripts.plot_noise --jobs 2
 	$(PYTHON) -m scripts.plot_timing --jobs 2
 	$(PYTHON) -m scripts.plot_slot

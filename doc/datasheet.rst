@@ -25,8 +25,8 @@ sg13_hv MOS on AVDD (3.0 to 3.6 V). The sequencer is synthesisable SystemVerilog
      IN          |     |                            |
    30 pF -->[charge_integrator]-->[bandwidth_filter]-->[readout_core]--> BUSN, BUSP
     line     amplifier, Cf bank    rppd, BW 0 to 3,     sample_bank A/B (before, after), 10 pF
-             133 fF to 2 pF,       reset bypass         precharge_follower x2
-             reset, 1.5 pF test                         bus switches
+             133 fF to 2 pF,       2 pF second pole,    precharge_follower x2
+             reset, 1.5 pF test    reset bypass         bus switches
                    ^                                          ^
              [bias_generator] --- IB_INT, IB_CAS ---> integrator;  IB_FOLN, IB_FOLP ---> followers
              [sequencer] (1.2 V) --> 21 kit buffers --> 21 x [level_shifter] --> every switch
@@ -128,7 +128,8 @@ benches use, within the limits of the channel's plan where it gives one.
      - digital in
      - DVDD CMOS
      -
-     - filter setting, R x 10 pF = 0.25, 0.5, 1 or 2 us for BW 0 to 3
+     - filter setting, R x 10 pF = 0.25, 0.5, 1 or 2 us for BW 0 to 3, with a second pole
+       inside the fixed 25 kOhm (section 2.2)
 
 Every digital input but RST_N is sampled on the rising edge of CLK and passes one register
 before the sequencer acts on it. All times in section 2 count from an input edge placed half a clock
@@ -165,8 +166,8 @@ crossings of the corners in ``doc/crossings.rst``).
      - t1 + 26 ns
      - bypass and after-cap switch open, the before cap tracks through the filter
    * -
-     - t1 + 126 ns
-     - integrator reset opens, ten cycles after the bypass
+     - t1 + 326 ns
+     - integrator reset opens, thirty cycles (300 ns) after the bypass
    * - SBEF falls
      - SBEF fall + 26 ns
      - before sample taken. SBEF must fall no sooner than the delay of section 2.2.
@@ -180,24 +181,30 @@ crossings of the corners in ``doc/crossings.rst``).
      - after sample taken. SAFT high is the CDS interval (20 us for the noise figure, 5 us in
        the transient benches).
 
-IRST is high for 1 us in every channel bench, and no shorter reset was simulated. SBEF rises with
-IRST in the benches. An SBEF fall while IRST is still high ends the before window during the
-reset, so the before cap opens together with the bypass, before the integrator reset opens,
-and the sample holds the reset level rather than the settled level.
+The integrator reset is held for 300 ns after the bypass opens, so that the data line keeps
+the summing node's level while the sample caps are already off the amplifier output. Ground
+ripple on the VSS-referred caps is then not carried onto Cf. IRST is high for 1 us in every
+channel bench, and no shorter reset was simulated. SBEF rises with IRST in the benches. An SBEF
+fall while IRST is still high ends the before window during the reset, so the before cap opens
+together with the bypass, before the integrator reset opens, and the sample holds the reset
+level rather than the settled level.
 
 2.2 Before-sample wait
 ----------------------
 
 The before sample must wait for the reset transient to settle through the integrator's closed
-loop, the filter and the 10 pF sample cap. The wait is five times tau_total, the sum of the
-path's time constants, at slow_cold (ss, 3.0 V, 0 C, passives wcs), where it is longest.
-tau_total was taken from the timing bench (``bench/timing.sp``) as the area above the
-normalized response of the tracked after cap to a charge step at IN, with the 30 pF line. The
-shortest delay from the IRST fall to the SBEF fall is then 5 tau_total plus the 100 ns by which
-the integrator reset outlasts the bypass, rounded up to the 10 ns clock.
+loop, the filter and the 10 pF sample cap. The filter's fixed 25 kOhm is split into two
+12.5 kOhm halves with a 2 pF cap_cmim (C1) from their middle to VSS. This second pole cuts the
+10 MHz residue of VSS ripple across the tracked cap, and it raises tau_total at 133 fF and BW 0
+from 1.55 to 1.80 us at slow_cold. The wait is five times tau_total, the sum of the path's time
+constants, at slow_cold (ss, 3.0 V, 0 C, passives wcs), where it is longest. tau_total was
+taken from the timing bench (``bench/timing.sp``) as the area above the normalized response of
+the tracked after cap to a charge step at IN, with the 30 pF line. The shortest delay from the
+IRST fall to the SBEF fall is then 5 tau_total plus the 300 ns by which the integrator reset
+outlasts the bypass, rounded up to the 10 ns clock.
 
 The delay for every CF code and BW setting is given in the following table. It comes from
-``make datasheet-plots`` (``scripts/plot_timing.py``) at commit 821e4c9, schematic with the
+``make datasheet-plots`` (``scripts/plot_timing.py``) at commit 16646cc, schematic with the
 readout core extracted.
 
 .. list-table::
@@ -212,104 +219,105 @@ readout core extracted.
      - BW 3 (us)
    * - 1
      - 133
-     - 7.84
-     - 9.39
-     - 12.50
-     - 18.68
+     - 9.31
+     - 10.86
+     - 13.96
+     - 20.14
    * - 2
      - 267
-     - 4.90
-     - 6.47
-     - 9.59
-     - 15.78
+     - 5.83
+     - 7.39
+     - 10.51
+     - 16.70
    * - 3
      - 400
-     - 3.94
-     - 5.50
-     - 8.63
-     - 14.82
+     - 4.68
+     - 6.25
+     - 9.37
+     - 15.56
    * - 4
      - 533
-     - 3.45
-     - 5.01
-     - 8.14
-     - 14.34
+     - 4.10
+     - 5.67
+     - 8.79
+     - 14.99
    * - 5
      - 667
-     - 3.16
-     - 4.73
-     - 7.85
-     - 14.05
+     - 3.75
+     - 5.32
+     - 8.45
+     - 14.65
    * - 6
      - 800
-     - 2.96
-     - 4.53
-     - 7.66
-     - 13.86
+     - 3.52
+     - 5.09
+     - 8.22
+     - 14.42
    * - 7
      - 933
-     - 2.82
-     - 4.39
-     - 7.52
-     - 13.72
+     - 3.36
+     - 4.93
+     - 8.05
+     - 14.25
    * - 8
      - 1067
-     - 2.71
-     - 4.28
-     - 7.41
-     - 13.61
+     - 3.22
+     - 4.80
+     - 7.92
+     - 14.12
    * - 9
      - 1200
-     - 2.63
-     - 4.20
-     - 7.33
-     - 13.53
+     - 3.13
+     - 4.70
+     - 7.83
+     - 14.03
    * - 10
      - 1333
-     - 2.57
-     - 4.14
-     - 7.27
-     - 13.47
+     - 3.05
+     - 4.63
+     - 7.75
+     - 13.95
    * - 11
      - 1467
-     - 2.51
-     - 4.09
-     - 7.22
-     - 13.42
+     - 2.99
+     - 4.56
+     - 7.69
+     - 13.89
    * - 12
      - 1600
-     - 2.47
-     - 4.04
-     - 7.17
-     - 13.37
+     - 2.94
+     - 4.51
+     - 7.64
+     - 13.84
    * - 13
      - 1733
-     - 2.43
-     - 4.01
-     - 7.13
-     - 13.34
+     - 2.90
+     - 4.47
+     - 7.60
+     - 13.80
    * - 14
      - 1867
-     - 2.40
-     - 3.97
-     - 7.10
-     - 13.30
+     - 2.86
+     - 4.43
+     - 7.56
+     - 13.76
    * - 15
      - 2000
-     - 2.37
-     - 3.95
-     - 7.08
-     - 13.28
+     - 2.82
+     - 4.40
+     - 7.53
+     - 13.73
 
-tau_total ranges from 0.454 us (code 15, BW 0) to 3.715 us (code 1, BW 3). At every setting
-the response came within exp(-5) of its final value no later than 5 tau_total, and at most
-0.2 us earlier. At least the same wait is needed between the arrival of the pixel charge and
+tau_total ranges from 0.504 us (code 15, BW 0) to 3.968 us (code 1, BW 3). At every setting
+the response came within exp(-5) of its final value no later than 5 tau_total, and 0.10 to
+0.82 us earlier. At least the same wait is needed between the arrival of the pixel charge and
 the SAFT fall.
 
-Note that the transient benches wait less than this at some settings. The periodic frames take
-the before sample 2.0 us after IRST falls at code 15 and BW 0 (2.37 us above), and the
-test-mode frames 6 us after at code 1 and BW 0 (7.84 us above), since the plan's estimate of
-tau_total was lower at those settings.
+Every bench that replays sequencer frames runs at BW 0 and waits at least the delay above for
+its CF code. The periodic frames of the chain, linearity and power benches (code 15, 9.4 us
+period) take the before sample 2.9 us after IRST falls, against 2.82 us in the table. The
+test-mode frames take it 9.4, 5.9, 4.1, 3.3 and 2.9 us after IRST falls at codes 1, 2, 4, 8 and
+15, against 9.31, 5.83, 4.10, 3.22 and 2.82 us, and the ripple frames (code 1) 9.4 us after.
 
 .. image:: before_sample_wait.png
    :alt: IRST fall to SBEF fall against CF code for each BW setting, slow_cold
@@ -385,8 +393,10 @@ The start-up bench (``bench/startup.sp``) runs the sequence in the following tab
 
 RST_N clears every register at once and holds the switches in the reset state above. CLK must
 run before RST_N rises, and the first IRST rise should follow at least three cycles after
-(300 ns in the benches). The figures of the start-up bench are given in the following table. They come
-from a run of the bench at the three corners outside CI, at commit 9cb48b0.
+(300 ns in the benches). The figures of the start-up bench are given in the following table.
+They come from a run of the bench at the three corners outside CI, at commit 9cb48b0. At commit
+05e5064 the bench stopped during the AVDD ramp at every corner (section 5), so the table was
+not repeated for the present design.
 
 .. list-table::
    :header-rows: 1
@@ -457,14 +467,14 @@ The accuracy of the two figures is limited as follows.
   of cap_cmim moves by 0.9 to 1.1 times over the kit's corners, and this error is common to
   the channels of a die. The procedure therefore equalizes the channels, and an absolute charge
   gain needs one reference such as a flat field. Before calibration the ratio is within 3 % of
-  1.5 pF / Cf by specification, -0.64 % at worst (testgain bench, fast_hot, CI of commit
-  054a846).
+  1.5 pF / Cf by specification, -0.86 % at worst (testgain bench, slow_cold, clean-clone CI of
+  commit 05e5064).
 - dV enters G directly, so VTEST - VREF must be measured at the pins with one meter, and
   VREF must not drift between the frames of the two levels.
 - The after sample's shortfall enters G directly. With the CDS interval equal to the wait of
   section 2.2 (5 tau_total) the shortfall is exp(-5), 0.67 %, and it is exp(-7), 0.09 %, at
   7 tau_total. The testgain bench prints the shortfall of each code as ``residue_mv``.
-- Noise adds 1.4 x sigma / sqrt(N) to D2 - D1, with sigma = 632 e x q / 133 fF = 0.76 mV at
+- Noise adds 1.4 x sigma / sqrt(N) to D2 - D1, with sigma = 618 e x q / 133 fF = 0.74 mV at
   code 1, BW 3 and a 20 us interval (section 6). It is about 0.12 % / sqrt(N) of G for the
   levels above.
 - Nonlinearity bends the line between the two points by at most 0.029 % of full scale at
@@ -480,12 +490,12 @@ The accuracy of the two figures is limited as follows.
 The following table gives each row of the specification with its worst figure over the
 corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, passives wcs, DVDD 1.08 V) and
 fast_hot (ff, 3.6 V, 85 C, passives bcs, DVDD 1.32 V). The figures come from the clean-clone CI
-of commit 054a846, as the README's results table records them. No later CI results are
-recorded, and later commits changed the sequencer (the integrator reset now opens 100 ns after
-the bypass), the ripple bench's frames and the solver of the memory and settle benches. Every
-channel bench simulates the extracted readout core with the other blocks from their
-schematics. The stability bench takes the follower from its schematic, and the last measured
-row is judged on the drawn core alone (``signoff/core.toml``).
+of commit 05e5064 (``make check`` on 8 cores). Every channel bench simulates the extracted
+readout core with the other blocks from their schematics. The stability bench takes the
+follower from its schematic, and the model row compares the model with a whole-channel frame
+of the same netlist. The sequencer's bench and flow run once, with no analog corner, so their
+rows are listed at typical, and the flow's own slow and fast Liberty corners are named where
+they matter. The last row is judged on the drawn core alone (``signoff/core.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -500,28 +510,28 @@ row is judged on the drawn core alone (``signoff/core.toml``).
      - Netlist
    * - CDS output for 1 pC at 2 pF, both sets
      - 0.485 to 0.515
-     - 0.49855
+     - 0.49854
      - V
      - typical
      - chain
      - schematic, core extracted
    * - Same, every corner
      - 0.42 to 0.58
-     - 0.55358
+     - 0.55359
      - V
      - fast_hot
      - chain
      - schematic, core extracted
    * - Charge-gain nonlinearity, 0 to 3 pC at 2 pF
      - at most 0.2
-     - 0.028933
+     - 0.028767
      - % FS
      - fast_hot
      - linearity
      - schematic, core extracted
    * - Memory error, read after a previous 1.5 V minus after 0 V
      - -1 to 1
-     - 0.0255
+     - 0.0254
      - mV
      - fast_hot
      - memory
@@ -535,42 +545,43 @@ row is judged on the drawn core alone (``signoff/core.toml``).
      - schematic, core extracted
    * - Input noise at 133 fF, BW 3, 20 us CDS (.noise estimate with CDS weighting)
      - at most 700
-     - 631.88
+     - 618.18
      - e rms
      - typical
      - noise
      - schematic, core extracted
-   * - Power, both supplies (sequencer estimated from its synthesised netlist)
+   * - Power, both supplies, with the sequencer from its gate-level power frame (no figure, see
+       below)
      - at most 3.6
-     - 3.1352
+     - none
      - mW
      - typical
      - power
      - schematic, core extracted
-   * - CDS shift under 20 mV, 10 MHz square ripple on each supply (unmet, on the pending list)
+   * - CDS shift under 20 mV, 10 MHz square ripple on each supply
      - -2 to 2
-     - 8.3866
+     - 1.0437
      - mV
-     - slow_cold
+     - fast_hot
      - ripple
      - schematic, core extracted
    * - Test-mode gain against 1.5 pF / Cf, every code, before calibration
      - -3 to 3
-     - -0.6424
+     - -0.85879
      - %
-     - fast_hot
+     - slow_cold
      - testgain
      - schematic, core extracted
    * - A-to-B pedestal difference, 20 mismatch samples, before calibration (stretch)
      - -3 to 3
-     - -0.30643
+     - -0.1814
      - mV
-     - typical, sample 8
+     - typical, sample 1
      - pedestal
      - schematic, core extracted
    * - Integrator phase margin, every Cf and in reset
      - at least 60
-     - 71.013
+     - 79.521
      - deg
      - fast_hot
      - stability
@@ -582,13 +593,55 @@ row is judged on the drawn core alone (``signoff/core.toml``).
      - fast_hot
      - stability
      - schematic
-   * - Bias within 2 % after the supply ramp
+   * - Bias within 2 % after the supply ramp (no figure, see below)
      - at most 5
-     - 0.15096
+     - none
      - us
-     - slow_cold
+     - every corner
      - startup
      - schematic, core extracted
+   * - Model against transistors, CDS output for 1 pC at 2 pF
+     - -1 to 1
+     - 0.10968
+     - %
+     - typical
+     - model
+     - model against schematic, core extracted
+   * - Sequencer bench failures against its model
+     - at most 0
+     - 0
+     - failures
+     - typical
+     - logic
+     - RTL
+   * - Sequencer outputs unknown after reset, in Icarus
+     - at most 0
+     - 0
+     - outputs
+     - typical
+     - logic
+     - RTL
+   * - Sequencer setup slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 6.714
+     - ns
+     - slow Liberty corner
+     - flow
+     - routed sequencer
+   * - Sequencer hold slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 0.105
+     - ns
+     - fast Liberty corner
+     - flow
+     - routed sequencer
+   * - Sequencer routing violations, kit's stock OpenROAD flow
+     - at most 0
+     - 0
+     - violations
+     - typical
+     - flow
+     - routed sequencer
    * - Memory error on the drawn core alone
      - -1 to 1
      - -0.106
@@ -596,57 +649,26 @@ row is judged on the drawn core alone (``signoff/core.toml``).
      - fast_hot
      - core_memory
      - extracted layout
-   * - Model against transistors, CDS output for 1 pC at 2 pF
-     - -1 to 1
-     - PLACEHOLDER
-     - %
-     - PLACEHOLDER
-     - model
-     - model
-   * - Sequencer bench failures against its model
-     - at most 0
-     - PLACEHOLDER
-     - failures
-     - typical
-     - logic
-     - RTL
-   * - Sequencer outputs unknown after reset, in Icarus
-     - at most 0
-     - PLACEHOLDER
-     - outputs
-     - typical
-     - logic
-     - RTL
-   * - Sequencer setup slack, slow and fast corners, 5 % derate
-     - at least 0
-     - PLACEHOLDER
-     - ns
-     - PLACEHOLDER
-     - flow
-     - routed sequencer
-   * - Sequencer hold slack, slow and fast corners, 5 % derate
-     - at least 0
-     - PLACEHOLDER
-     - ns
-     - PLACEHOLDER
-     - flow
-     - routed sequencer
-   * - Sequencer routing violations, kit's stock OpenROAD flow
-     - at most 0
-     - PLACEHOLDER
-     - violations
-     - typical
-     - flow
-     - routed sequencer
 
-The rows marked PLACEHOLDER have no bench yet and stand on the pending list. The ripple row is
-missed on VSS only. AVDD moved the CDS output by at most 0.58 mV and DVDD by at most 0.13 mV in
-the same run.
+Two rows gave no figure in that run, and the channel configuration ended in SIGNOFF FAIL. The
+power bench's deck ran at typical and drew 2.7455 mW from the supplies, but the gate-level
+sequencer run that adds the logic term stopped, since ``measure/logic_power.py`` still compiles
+``bench/power_schedule.sv``, which the shared periodic schedule has replaced. The power row
+therefore has no figure. The start-up bench stopped at every corner on "timestep too small" at
+the integrator reset's level shifter node (``l_int_reset_n``) during the AVDD ramp, at 0.92 us
+(typical), 1.05 us (slow_cold) and 0.83 us (fast_hot). The bias start-up row has no figure, and
+its planted fault failed because that row fails without the fault too. Every other row of the
+channel was met, and the core configuration ended in SIGNOFF PASS. The CI run took 599 s of wall
+time and 100.0 CPU minutes of ngspice runs.
 
-Runs of ``make datasheet-plots`` at commit 821e4c9 repeat four of the figures at one corner
-outside CI. The noise bench gave 631.9 e at typical, the settle bench 193.5 and 193.8 ns at
-typical, and the linearity bench 0.0241 % FS at typical, with a gain of 0.4986 V/pC and set B
-0.080 mV below set A. The start-up run of section 3 gave 0.151 us at slow_cold.
+The ripple row is met on every supply. VSS moved the CDS output by at most 1.04 mV (fast_hot),
+AVDD by at most 0.69 mV and DVDD by at most 0.26 mV in the same run. The model's CDS output was
+0.499233 V at typical against 0.498686 V from the transistors.
+
+Runs of ``make datasheet-plots`` at commit 16646cc repeat three of the figures at typical
+outside CI. Its sources for the benches are those of commit 05e5064. The noise bench gave
+618.2 e, the settle bench 193.5 and 193.8 ns, and the linearity bench 0.0239 % FS, with a gain
+of 0.4986 V/pC and set B 0.091 mV below set A.
 
 .. image:: linearity_residual.png
    :alt: deviation of each linearity frame from the fitted line, typical
@@ -659,7 +681,7 @@ The noise bench holds the acquisition path in its after-tracking state, weights 
 cap's spectrum for the CDS interval and adds the readout term 2kT / 15 pF. Charge gain is taken
 from the transfer at 1 kHz. All figures below are at typical, BW 3 and a 20 us CDS interval,
 schematic with the readout core extracted, from ``make datasheet-plots``
-(``scripts/plot_noise.py``) at commit 821e4c9. Only the point at 30 pF and code 1 is a row of
+(``scripts/plot_noise.py``) at commit 16646cc. Only the point at 30 pF and code 1 is a row of
 the specification.
 
 The input noise against the line capacitance, for five CF codes, is given in the following
@@ -676,41 +698,41 @@ table in e rms.
      - 1067 fF
      - 2000 fF
    * - 10
-     - 322
-     - 336
-     - 357
-     - 418
-     - 571
+     - 318
+     - 334
+     - 356
+     - 416
+     - 570
    * - 20
-     - 477
-     - 504
-     - 528
-     - 576
-     - 697
+     - 468
+     - 498
+     - 524
+     - 573
+     - 695
    * - 30
-     - 632
-     - 677
-     - 710
-     - 755
-     - 854
+     - 618
+     - 667
+     - 704
+     - 750
+     - 851
    * - 40
-     - 781
-     - 848
-     - 894
-     - 941
-     - 1027
+     - 762
+     - 834
+     - 884
+     - 935
+     - 1023
    * - 50
-     - 924
-     - 1014
-     - 1076
-     - 1129
-     - 1209
+     - 898
+     - 995
+     - 1063
+     - 1120
+     - 1203
    * - 60
-     - 1060
-     - 1175
-     - 1255
-     - 1317
-     - 1394
+     - 1027
+     - 1150
+     - 1238
+     - 1306
+     - 1387
 
 The noise for every CF code on the 30 pF line is given in the following table. The acquisition
 part is the CDS-weighted spectrum alone, and the total adds the readout term, which grows with
@@ -727,78 +749,78 @@ Cf because it is referred through a smaller charge gain.
      - Readout (e rms)
    * - 1
      - 133
-     - 631.9
-     - 631.6
+     - 618.2
+     - 617.9
      - 19.6
    * - 2
      - 267
-     - 676.9
-     - 675.8
+     - 667.3
+     - 666.2
      - 39.3
    * - 3
      - 400
-     - 698.6
-     - 696.1
+     - 691.0
+     - 688.5
      - 58.8
    * - 4
      - 533
-     - 710.4
-     - 706.0
+     - 704.0
+     - 699.6
      - 78.3
    * - 5
      - 667
-     - 721.6
-     - 715.0
+     - 716.1
+     - 709.3
      - 97.8
    * - 6
      - 800
-     - 743.6
-     - 734.2
+     - 738.7
+     - 729.3
      - 117.5
    * - 7
      - 933
-     - 743.2
-     - 730.5
+     - 738.7
+     - 725.9
      - 137.0
    * - 8
      - 1067
-     - 754.6
-     - 738.2
+     - 750.5
+     - 733.9
      - 156.7
    * - 9
      - 1200
-     - 766.5
-     - 746.0
+     - 762.7
+     - 742.0
      - 176.2
    * - 10
      - 1333
-     - 779.3
-     - 754.2
+     - 775.6
+     - 750.5
      - 195.9
    * - 11
      - 1467
-     - 792.6
-     - 762.8
+     - 789.2
+     - 759.3
      - 215.4
    * - 12
      - 1600
-     - 807.1
-     - 772.2
+     - 803.9
+     - 768.8
      - 234.9
    * - 13
      - 1733
-     - 821.8
-     - 781.4
+     - 818.7
+     - 778.2
      - 254.4
    * - 14
      - 1867
-     - 837.6
-     - 791.5
+     - 834.7
+     - 788.4
      - 274.1
    * - 15
      - 2000
-     - 854.0
-     - 802.0
+     - 851.3
+     - 799.0
      - 293.6
 
 .. image:: noise.png
@@ -809,8 +831,10 @@ Cf because it is referred through a smaller charge gain.
 
 Each plot in this datasheet is written by the script in the following table, which runs its
 own bench through ``signoff sim`` and reads that run's output. ``make datasheet-plots`` runs
-them all outside CI, in about 6.5 minutes of wall time on 2 cores and 9.1 CPU minutes at
-commit 821e4c9 (``/usr/bin/time``, user and system time of the target and its children).
+them all outside CI. At commit 16646cc, whose benches and design are those of commit 05e5064,
+the four scripts ran with four jobs in 4.7 minutes of wall time and 8.6 CPU minutes
+(``/usr/bin/time``, user and system time of the scripts and their children, netlists and
+records already built).
 
 .. list-table::
    :header-rows: 1
