@@ -394,9 +394,7 @@ The start-up bench (``bench/startup.sp``) runs the sequence in the following tab
 RST_N clears every register at once and holds the switches in the reset state above. CLK must
 run before RST_N rises, and the first IRST rise should follow at least three cycles after
 (300 ns in the benches). The figures of the start-up bench are given in the following table.
-They come from a run of the bench at the three corners outside CI, at commit 9cb48b0. At commit
-05e5064 the bench stopped during the AVDD ramp at every corner (section 5), so the table was
-not repeated for the present design.
+They come from the start-up runs of the clean-clone CI of commit 99f0f00.
 
 .. list-table::
    :header-rows: 1
@@ -408,12 +406,12 @@ not repeated for the present design.
      - fast_hot
    * - Bias within 2 % after the AVDD ramp ends
      - 0 us
-     - 0.024 us
+     - 0.025 us
      - 0 us
    * - Bias within 2 % from zero current, AVDD up
-     - 0.147 us
-     - 0.151 us
-     - 0.147 us
+     - 0.159 us
+     - 0.159 us
+     - 0.157 us
    * - Bias current
      - 10.02 uA
      - 8.18 uA
@@ -423,13 +421,13 @@ not repeated for the present design.
      - 0.724 mA
      - 1.212 mA
    * - VTEST current, DVDD absent, VTEST at 2.8 V
-     - 0.15 nA
-     - 0.17 nA
-     - 0.14 nA
+     - 0.45 pA
+     - 0.39 pA
+     - 0.39 pA
    * - Bus current, DVDD absent
-     - 0.006 nA
-     - 0.009 nA
-     - 0.27 nA
+     - 3.0 pA
+     - 5.1 pA
+     - 3.2 pA
 
 The VTEST and bus currents show that the plate switches and bus switches stay open without
 DVDD. The level shifters were also run at the crossings of the corners (``doc/crossings.rst``).
@@ -468,7 +466,7 @@ The accuracy of the two figures is limited as follows.
   the channels of a die. The procedure therefore equalizes the channels, and an absolute charge
   gain needs one reference such as a flat field. Before calibration the ratio is within 3 % of
   1.5 pF / Cf by specification, -0.86 % at worst (testgain bench, slow_cold, clean-clone CI of
-  commit 05e5064).
+  commit 99f0f00).
 - dV enters G directly, so VTEST - VREF must be measured at the pins with one meter, and
   VREF must not drift between the frames of the two levels.
 - The after sample's shortfall enters G directly. With the CDS interval equal to the wait of
@@ -490,7 +488,7 @@ The accuracy of the two figures is limited as follows.
 The following table gives each row of the specification with its worst figure over the
 corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, passives wcs, DVDD 1.08 V) and
 fast_hot (ff, 3.6 V, 85 C, passives bcs, DVDD 1.32 V). The figures come from the clean-clone CI
-of commit 05e5064 (``make check`` on 8 cores). Every channel bench simulates the extracted
+of commit 99f0f00 (``make check`` on 8 cores). Every channel bench simulates the extracted
 readout core with the other blocks from their schematics. The stability bench takes the
 follower from its schematic, and the model row compares the model with a whole-channel frame
 of the same netlist. The sequencer's bench and flow run once, with no analog corner, so their
@@ -550,10 +548,9 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - typical
      - noise
      - schematic, core extracted
-   * - Power, both supplies, with the sequencer from its gate-level power frame (no figure, see
-       below)
+   * - Power, both supplies, with the sequencer from its gate-level power frame
      - at most 3.6
-     - none
+     - 3.1092
      - mW
      - typical
      - power
@@ -593,11 +590,11 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - fast_hot
      - stability
      - schematic
-   * - Bias within 2 % after the supply ramp (no figure, see below)
+   * - Bias within 2 % after the supply ramp
      - at most 5
-     - none
+     - 0.159
      - us
-     - every corner
+     - slow_cold
      - startup
      - schematic, core extracted
    * - Model against transistors, CDS output for 1 pC at 2 pF
@@ -650,16 +647,10 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - core_memory
      - extracted layout
 
-Two rows gave no figure in that run, and the channel configuration ended in SIGNOFF FAIL. The
-power bench's deck ran at typical and drew 2.7455 mW from the supplies, but the gate-level
-sequencer run that adds the logic term stopped, since ``measure/logic_power.py`` still compiles
-``bench/power_schedule.sv``, which the shared periodic schedule has replaced. The power row
-therefore has no figure. The start-up bench stopped at every corner on "timestep too small" at
-the integrator reset's level shifter node (``l_int_reset_n``) during the AVDD ramp, at 0.92 us
-(typical), 1.05 us (slow_cold) and 0.83 us (fast_hot). The bias start-up row has no figure, and
-its planted fault failed because that row fails without the fault too. Every other row of the
-channel was met, and the core configuration ended in SIGNOFF PASS. The CI run took 599 s of wall
-time and 100.0 CPU minutes of ngspice runs.
+Both configurations ended in SIGNOFF PASS, and the four planted faults were caught. The power
+figure holds 2.7455 mW drawn from the supplies by the deck and 0.3637 mW for the sequencer from
+OpenSTA's report on its gate-level run of the same frame, without a clock tree. The CI run took
+612 s of wall time and 70.7 minutes of CPU for all that ``make check`` ran.
 
 The ripple row is met on every supply. VSS moved the CDS output by at most 1.04 mV (fast_hot),
 AVDD by at most 0.69 mV and DVDD by at most 0.26 mV in the same run. The model's CDS output was

@@ -402,54 +402,84 @@ the switches and the bus. The bow fits at each corner, so the switches carry no 
 5. CPU of CI
 ============
 
-The sign-off's CPU in the first landing's clean-clone CI and in the clean-clone CI of commit
-054a846 (8 cores, nothing else running) is given in the following table, summed over each bench's
-corners and samples from the "Total analysis time" of every run.log.
+The sign-off's time in the first landing's clean-clone CI, in the clean-clone CI of commit 054a846
+and in that of commit 99f0f00 (8 cores) is given in the following table, summed over each bench's
+corners and samples from the "Total analysis time" of every run.log. That figure was found to be
+elapsed time, not CPU time: a chain run at typical that shared one core with a busy loop printed
+77.7 s against 44.8 s of user time, and alone about 41 s against 44 s. While CI runs more
+simulations than it has cores, each run's analysis time therefore exceeds its CPU time. Since
+commit 99f0f00 CI also prints the CPU time of all that ``make check`` ran, from the rusage of its
+children.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 18 14 14 14 40
 
    * - Bench
      - First landing
      - Commit 054a846
+     - Commit 99f0f00
      - Lever
    * - pedestal
      - about 60 min
      - 8.5 min
-     - Readout core alone with its controls through shifters, leaner shifter
+     - 8.2 min
+     - Readout core alone with its controls through shifters, leaner shifter, KLU
    * - ripple
      - about 53 min
      - 53.9 min
-     - Squares only inside their windows, four phases a supply, 40 ns step limit, but AVDD,
-       DVDD and VSS now each with an opening frame and SBEF after 5 tau
+     - 57.7 min
+     - One run per rippled supply, three side by side, KLU. The frames now wait 9.4 us for the
+       before sample, and the three runs and the other benches share the cores.
    * - linearity
      - about 25 min
      - 17.7 min
-     - Replayed sequencer, 10 ns step limit (ten charged frames now)
+     - 12.8 min
+     - Replayed sequencer, 10 ns step limit, KLU (frames now 9.4 us)
    * - testgain
      - about 25 min
      - 10.3 min
-     - Replayed sequencer, 10 ns step limit
+     - 9.7 min
+     - Replayed sequencer, 10 ns step limit, KLU (waits now five tau_total)
    * - chain
      - about 25 min
      - 3.6 min
+     - 2.7 min
      - Replayed sequencer, two frames
    * - memory, settle, startup, stability, noise, power
      - the rest, about 8 min
      - 18.2 min
-     - Controls through kit buffers and shifters (memory, settle), start-up fault added
+     - 6.2 min
+     - KLU in memory and settle (memory at slow_cold 190 to 55 s alone)
+   * - model
+     - none
+     - none
+     - 1.9 min
+     - Block decks and one short transistor frame
+   * - planted faults
+     - none
+     - none
+     - 2.0 min
+     - Short rows only (start-up, chain at typical, logic bench, core DRC and LVS)
    * - memory on the drawn core
      - none
      - 2.4 min
+     - 1.0 min
      - Bench bias and controls
-   * - all
+   * - all ngspice runs
      - 196 min
      - 114.5 min
-     - 116.3 min of CPU for the whole of CI
+     - 102.4 min
+     -
+   * - CPU of ``make check``
+     - not printed
+     - 116.3 min
+     - 70.7 min
+     - rusage of the CI script's children, user and system
 
-The ripple bench's single runs took 975 s at typical and fast_hot and 1,281 s at slow_cold, over
-the 10 minutes allowed to one run, and with it the CI took 1,539 s of wall time.
+In the CI of commit 99f0f00 the longest single run took 454 s of analysis time (ripple, VSS, at
+slow_cold), and the whole of CI 612 s of wall time. Alone on the machine, the three ripple runs
+at typical took 200, 163 and 263 s.
 
 6. Model
 ========

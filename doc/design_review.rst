@@ -238,8 +238,9 @@ the typical corner unless a corner is named.
      - Replayed sequencer outputs in every channel bench (the co-simulated chain frames agree
        within 4 uV in ``make replay-check``), two frames in chain, the pedestal on the readout
        core, a leaner level shifter, 10 ns step limits where no figure needs 1 ns, the ripple
-       squares only inside their windows.
-     - The CI log prints each run's CPU time and their sum. The clean-clone run of commit
-       054a846 took 114.5 CPU minutes of ngspice runs and 1,539 s of wall time, over the
-       budget's aim of 95 minutes and 18 minutes, with the ripple bench alone at 16 to 23 CPU
-       minutes a corner (design notes, section 5).
+       squares only inside their windows, one ripple run per supply side by side, KLU in every
+       transient bench.
+     - The CI log prints each ngspice run's analysis time (elapsed) and their sum, and the CPU
+       time of all that ``make check`` ran. The clean-clone run of commit 99f0f00 took 70.7 CPU
+       minutes and 612 s of wall time, with the model, the logic bench and flow and the four
+       planted faults in, and no run over 454 s (design notes, section 5).

@@ -29,43 +29,43 @@ electrical table and the noise against input capacitance and feedback code.
 ## Results
 
 The table below was made by `scripts/results_table.py` from the limits files and the
-`spec/values.csv` files of `make check` in a clean clone of commit 054a846 (`.ci/run`, 8 cores).
+`spec/values.csv` files of `make check` in a clean clone of commit 99f0f00 (`.ci/run`, 8 cores).
 It gives each row's worst figure over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss,
 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C), the corner where it falls and its margin to the
-nearest limit, negative where the row is missed. Every channel bench simulates the extracted
-readout_core with the other blocks from their schematics, which signoff labels "schematic". The
-last row is the drawn core alone (`signoff/core.toml`). Rows without a figure have no bench yet.
+nearest limit. Every channel bench simulates the extracted readout_core with the other blocks
+from their schematics, which signoff labels "schematic". The sequencer's rows come from command
+benches that no analog corner bears on (Icarus, and the flow's own slow and fast corners), which
+signoff files under typical and labels "configured". The last row is the drawn core alone
+(`signoff/core.toml`).
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Charge-gain nonlinearity, 0 to 3 pC at the 2 pF setting, extracted core | at most 0.2 | 0.028933 | % FS | fast_hot | 0.1711 | schematic |
-| Read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | 0.0255 | mV | fast_hot | 0.9745 | schematic |
+| Charge-gain nonlinearity, 0 to 3 pC at the 2 pF setting, extracted core | at most 0.2 | 0.028767 | % FS | fast_hot | 0.1712 | schematic |
+| Read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | 0.0254 | mV | fast_hot | 0.9746 | schematic |
 | Bus within 1 mV of its final value after a 1.5 V step | at most 250 | 194.94 | ns | slow_cold | 55.06 | schematic |
-| Input noise at 133 fF, slowest filter, 20 us CDS interval (.noise estimate with CDS weighting) | at most 700 | 631.88 | e rms | typical | 68.12 | schematic |
-| Power per channel, both supplies | at most 3.6 | 3.1352 | mW | typical | 0.4648 | schematic |
-| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn | at least -2, at most 2 | 8.3866 | mV | slow_cold | -6.387 | schematic |
-| Test-mode gain against 1.5 pF over Cf, every Cf setting, before calibration | at least -3, at most 3 | -0.6424 | % | fast_hot | 2.358 | schematic |
-| A-to-B pedestal difference over the fixed-seed mismatch run, before calibration | at least -3, at most 3 | -0.30643 | mV | typical sample 8 | 2.694 | schematic |
-| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets | at least 0.485, at most 0.515 | 0.49855 | V | typical | 0.01355 | schematic |
-| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets, every corner | at least 0.42, at most 0.58 | 0.55358 | V | fast_hot | 0.02642 | schematic |
-| Integrator loop phase margin, every Cf setting and in reset | at least 60 | 71.013 | deg | fast_hot | 11.01 | schematic |
+| Input noise at 133 fF, slowest filter, 20 us CDS interval (.noise estimate with CDS weighting) | at most 700 | 618.18 | e rms | typical | 81.82 | schematic |
+| Power per channel, both supplies | at most 3.6 | 3.1092 | mW | typical | 0.4908 | schematic |
+| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn | at least -2, at most 2 | 1.0437 | mV | fast_hot | 0.9563 | schematic |
+| Test-mode gain against 1.5 pF over Cf, every Cf setting, before calibration | at least -3, at most 3 | -0.85879 | % | slow_cold | 2.141 | schematic |
+| A-to-B pedestal difference over the fixed-seed mismatch run, before calibration | at least -3, at most 3 | -0.1814 | mV | typical sample 1 | 2.819 | schematic |
+| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets | at least 0.485, at most 0.515 | 0.49854 | V | typical | 0.01354 | schematic |
+| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets, every corner | at least 0.42, at most 0.58 | 0.55359 | V | fast_hot | 0.02641 | schematic |
+| Integrator loop phase margin, every Cf setting and in reset | at least 60 | 79.521 | deg | fast_hot | 19.52 | schematic |
 | Precharge follower phase margin, with and without the bus | at least 60 | 74.857 | deg | fast_hot | 14.86 | schematic |
-| Bias current within 2 % of its final value after the supply ramp ends | at most 5 | 0.15096 | us | slow_cold | 4.849 | schematic |
-| Model against transistors, CDS output for 1 pC at 2 pF | at least -1, at most 1 | | % | | | not measured |
-| Self-checking sequencer bench against its model | at most 0 | | failures | | | not measured |
-| Sequencer outputs unknown after reset, in Icarus | at most 0 | | outputs | | | not measured |
-| Sequencer setup slack at the slow and fast corners with a 5 % derate | at least 0 | | ns | | | not measured |
-| Sequencer hold slack at the slow and fast corners with a 5 % derate | at least 0 | | ns | | | not measured |
-| Sequencer routed by the kit's stock OpenROAD flow | at most 0 | | violations | | | not measured |
+| Bias current within 2 % of its final value after the supply ramp ends | at most 5 | 0.159 | us | slow_cold | 4.841 | schematic |
+| Model against transistors, CDS output for 1 pC at 2 pF | at least -1, at most 1 | 0.10968 | % | typical | 0.8903 | schematic |
+| Self-checking sequencer bench against its model | at most 0 | 0 | failures | typical | 0 | configured |
+| Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | typical | 0 | configured |
+| Sequencer setup slack at the slow and fast corners with a 5 % derate | at least 0 | 6.714 | ns | typical | 6.714 | configured |
+| Sequencer hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.105 | ns | typical | 0.105 | configured |
+| Sequencer routed by the kit's stock OpenROAD flow | at most 0 | 0 | violations | typical | 0 | configured |
 | Extracted core: read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | -0.106 | mV | fast_hot | 0.894 | layout |
 
-The channel configuration ended in SIGNOFF OPEN, with the ripple row and the rows of parts not
-built yet on the pending list, and the core configuration in SIGNOFF PASS (DRC, LVS, extraction
-and the memory row on the extracted core). The ripple row is missed on VSS only. AVDD moved the
-CDS output by at most 0.58 mV and DVDD by at most 0.13 mV. The run took 1,539 s of wall time and
-114.5 CPU minutes of ngspice runs (116.3 minutes of CPU in all). Outside CI, `make crossings`
-ran the block benches at the plan's crossings of the corners (`doc/crossings.rst`), where every
-row held.
+Both configurations ended in SIGNOFF PASS, with nothing on the pending list, and the four planted
+faults were caught. The run took 612 s of wall time and 70.7 minutes of CPU for all that
+`make check` ran. The ngspice runs' analysis times, which are elapsed times, added up to 102.4
+minutes, and the longest single run took 454 s. Outside CI, `make crossings` ran the block
+benches at the plan's crossings of the corners (`doc/crossings.rst`).
 
 ## Use
 
