@@ -12,8 +12,8 @@ module periodic_schedule;
 
     // The plan's transient timing: BW = 0, a 5 us CDS interval and the before sample 2.9 us
     // after IRST falls, the integrator reset's hold and five tau_total at 2 pF and BW = 0 at
-    // slow_cold. Frames run on A and B in turn, and the last frame only reads. The Makefile sets FRAMES and TAIL for each
-    // bench's record.
+    // slow_cold. Frames run on A and B in turn, and the last frame only reads. The Makefile
+    // sets FRAMES and TAIL for each bench's record.
     parameter  int FRAMES   = 3;
     parameter  int TAIL     = 2000;    // last IRST rise to the end of the record
     localparam int RELEASE  = 200;     // RST_N release

@@ -155,12 +155,14 @@ module sequencer (
     // The integrator reset opens RESET_HOLD cycles after the bypass. While the bypass is
     // closed the amplifier drives the VSS-referred sample caps, and its output and summing node
     // carry any ground ripple; the line would keep that charge if the reset opened then.
-    logic [4:0] hold_count;
+    localparam int HOLD_BITS = $clog2(RESET_HOLD + 1);
+
+    logic [HOLD_BITS-1:0] hold_count;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)      hold_count <= '0;
-        else if (in_reset) hold_count <= 5'(RESET_HOLD);
-        else if (hold_count != 5'd0) hold_count <= hold_count - 5'd1;
+        else if (in_reset) hold_count <= HOLD_BITS'(RESET_HOLD);
+        else if (hold_count != '0) hold_count <= hold_count - 1'b1;
 
     // ------------------------------------------------------------------------
     // Readout slot
@@ -230,7 +232,7 @@ module sequencer (
             plate_test   <= 1'b0;
             plate_ref_n  <= 1'b0;
         end else begin
-            int_reset_n  <= !in_reset && hold_count == 5'd0;
+            int_reset_n  <= !in_reset && hold_count == '0;
             filt_reset_n <= !in_reset;
 
             cf_sel <= (cf_frame == 4'd0) ? 4'd1 : cf_frame;
