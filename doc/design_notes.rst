@@ -201,12 +201,13 @@ The failures below were met in the channel benches.
        breakpoints stepped over its edges, so neither was kept. KLU saved 9 % on a short copy
        of the deck and is kept (below). The run was still over 10 minutes.
    * - ripple
-     - After those levers the single run still took 696 s of CPU at typical, and 1,381 s at
-       slow_cold in CI, which also set the CI's wall time.
-     - Each supply is rippled in a run of its own (``bench/ripple.py`` runs ``ripple.sp`` three
-       times side by side), with its two reference frames, the opening frame and the four judged
-       frames, and KLU factors the matrix. At typical the three runs took 191, 154 and 236 s of
-       CPU and 4 minutes of wall time, with every figure within 0.01 mV of the single run.
+     - After those levers the single run still took 696 s of analysis time at typical, and
+       1,381 s at slow_cold in CI, which also set the CI's wall time.
+     - Each supply is rippled in a run of its own (``measure/ripple_bench.py`` runs
+       ``ripple.sp`` three times side by side), with its two reference frames, the opening frame
+       and the four judged frames, and KLU factors the matrix. At typical the three runs took
+       191, 154 and 236 s of analysis time and 4 minutes of wall time, with every figure within
+       0.01 mV of the single run.
    * - testgain, chain, linearity, ripple
      - The timing bench (``bench/timing.sp``) gave tau_total at slow_cold of 1.55 us at 133 fF
        and 0.454 us at 2 pF, both at BW = 0, above the plan's estimates. The benches took the

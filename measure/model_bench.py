@@ -15,6 +15,7 @@ from scipy import optimize
 
 from measure.figures import MeasureError, column, read_table
 from measure import model_decks as decks
+from measure import ngspice_log
 from model import equations, parameters as parameter_file
 from model.equations import ModelError
 
@@ -40,10 +41,6 @@ LEVEL_TOLERANCE = 0.01
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
-# Lines of an ngspice log that make its results worthless
-FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|failed!|simulation\(s\) aborted|[Tt]imestep too small|"
-                    r"no such vector|[Uu]ndefined parameter|[Uu]nable to open|is not a valid|Too (few|many) parameters")
-CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 VALUE_LINE = re.compile(r"^(block|frame) (\w+) (\S+) = (.*)$")
 
 
@@ -61,17 +58,17 @@ def ngspice(name, deck, folder):
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if FAILED.search(line)]
+    bad = ngspice_log.failure_line(text)
     if done.returncode != 0 or bad:
-        reason = bad[0] if bad else f"exit status {done.returncode}"
+        reason = bad or f"exit status {done.returncode}"
         raise ModelError(f"ngspice run {name} failed: {reason} (see {folder / 'run.log'})")
-    if not CPU_LINE.search(text):
+    if not ngspice_log.finished(text):
         raise ModelError(f"ngspice run {name} printed no rusage line (see {folder / 'run.log'})")
     return text
 
 
 def cpu_seconds(text):
-    return float(CPU_LINE.findall(text)[-1])
+    return float(ngspice_log.ANALYSIS_LINE.findall(text)[-1])
 
 
 def printed_values(text, kind, source):

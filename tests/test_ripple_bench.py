@@ -2,15 +2,9 @@
 # test_ripple_bench.py  decks and figures of the ripple runs
 # ----------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
-
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "bench" / "ripple.py"
-spec = importlib.util.spec_from_file_location("ripple", SCRIPT)
-ripple = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ripple)
+from measure import ripple_bench as ripple
 
 GOOD_LOG = """Note: Simulation executed from .control section
 opening_shift_mv = 0.209362  (window opened in this frame)

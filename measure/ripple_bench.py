@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ripple.py  ripple bench, one ngspice run per supply
+# ripple_bench.py  ripple bench, one ngspice run per supply
 # ----------------------------------------------------------------------------
 
 """Runs bench/ripple.sp once for each rippled supply, side by side, and prints their shifts.
@@ -14,16 +14,14 @@ import re
 import subprocess
 import sys
 
+from measure import ngspice_log
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "ripple.sp"
 SUPPLIES = {"AVDD": 1, "DVDD": 2, "VSS": 3}
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
-# Lines of a run log that void its results
-FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
-                    r"[Tt]imestep too small|no such vector|measure .* failed", re.M)
 FIGURE = re.compile(r"^(opening_shift_mv|shift_mv) = (\S+)  \((.*)\)\s*$")
-CPU = re.compile(r"^Total analysis time \(seconds\) = \S+\s*$", re.M)
 SELECT = re.compile(r"^\.param rippled=1$", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
@@ -67,9 +65,10 @@ def run_deck(deck_text, deck_folder, header, netlist, supply):
 
 def figures(log_text, supply):
     """The opening shift and the four judged shifts of one run's log, named by supply."""
-    if FAILED.search(log_text):
-        raise RippleError(f"{supply}: the run printed an error: {FAILED.search(log_text).group(0).strip()}")
-    if not CPU.search(log_text):
+    bad = ngspice_log.failure_line(log_text)
+    if bad:
+        raise RippleError(f"{supply}: the run printed an error: {bad}")
+    if not ngspice_log.finished(log_text):
         raise RippleError(f"{supply}: the run printed no rusage line, so it did not finish")
 
     lines = []
@@ -94,13 +93,13 @@ def figures(log_text, supply):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="ripple", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="ripple_bench", description=__doc__.splitlines()[0])
     parser.add_argument("--supplies", nargs="+", choices=list(SUPPLIES), default=list(SUPPLIES))
     options = parser.parse_args(arguments)
 
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
-        print(f"ripple: error: {', '.join(missing)} not set (the sign-off's command bench sets them)",
+        print(f"ripple_bench: error: {', '.join(missing)} not set (the sign-off's command bench sets them)",
               file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -138,7 +137,7 @@ def main(arguments=None):
         if failures:
             raise RippleError("; ".join(failures))
     except (RippleError, OSError) as error:
-        print(f"ripple: error: {error}", file=sys.stderr)
+        print(f"ripple_bench: error: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -129,7 +129,7 @@ its reason. CI prints it.
 | logic/ | sequencer bench, reset test and its OpenROAD flow settings |
 | bench/ | ngspice benches, their shared parts and the sequencer schedules they replay |
 | model/ | the channel model's equations, its parameter file and the records' draws |
-| measure/ | figures from bench data files, the sequencer's power and flow figures, the model's command bench and its decks |
+| measure/ | figures from bench data files, the sequencer's power and flow figures, the model's and the ripple bench's command runs |
 | scripts/ | CPU report, crossings run, model records, README results table, datasheet plots |
 | signoff/ | configurations, locked limits, pending list |
 | doc/ | datasheet and its plots, design review table, design notes, crossings, model and its records, layout picture |
