@@ -521,3 +521,30 @@ The failures below were met while building the model and its command bench, at t
      - ngspice's notes on an operating point interleaved with the echoed values, and the value
        line was refused as garbled.
      - Values are kept in ngspice variables and echoed after the last analysis.
+
+7. Sequencer bench
+==================
+
+The sequencer bench counts four cases of its random runs: IRST and RD_EN rising on the same clock,
+one clock apart, IRST rising in an open acquisition window, and RST_N pulsed between clock edges.
+A count of zero is a failure of the bench, because a stimulus that never reaches a case proves
+nothing about it. The failure below was met while that was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - test plate
+     - The stimulus without its resets (``tests/cases/random_pins_without_resets.patch``) drew a
+       new random sequence, in which IRST rose one cycle after a SAFT rise in test mode. The plate
+       request then dropped for one cycle and rose again. The RTL closed the VTEST switch on the
+       next cycle, since it took the break from its own registered VREF switch, and the model only
+       after the request had held two cycles. The bench printed two failures of ``plate_test``.
+     - The VTEST switch now closes, as the model says, once the request has held for two
+       cycles. The records of every bench schedule are unchanged. With the fix, the patched
+       stimulus fails on the reset count alone (``failures = 1``, the test
+       ``test_stimulus_without_resets_fails_on_coverage``), and the bench passes with 322, 702,
+       397 and 35 in the four counts.

@@ -94,6 +94,11 @@ module sequencer_bench;
     int    cycle        = 0;
     bit    checking     = 1'b0;
 
+    task automatic uncovered(string what);
+        failures++;
+        $display("FAIL coverage: no %s in the random runs", what);
+    endtask
+
     task automatic fail(string what);
         failures++;
         case_failures[case_count]++;
@@ -746,6 +751,14 @@ module sequencer_bench;
         $display("");
         $display("random runs: %0d IRST and RD_EN rises on the same clock, %0d one clock apart, %0d IRST rises in an open window, %0d resets",
                  covered_same_clock, covered_neighbours, covered_open_window, covered_resets);
+
+        // Coverage holes
+        // A stimulus that never reaches one of these cases proves nothing about it, so each
+        // empty count is a failure of its own.
+        if (covered_same_clock == 0)  uncovered("IRST and RD_EN rises on the same clock");
+        if (covered_neighbours == 0)  uncovered("IRST and RD_EN rises one clock apart");
+        if (covered_open_window == 0) uncovered("IRST rise in an open acquisition window");
+        if (covered_resets == 0)      uncovered("reset between clock edges");
         if (missed > 0) begin
             $display("missed cases:");
             for (int k = 0; k < case_count; k++)

@@ -207,6 +207,7 @@ module sequencer (
     // caps on the filter output as the shifters switch.
     logic acquire_a_enable, acquire_b_enable;
     logic acquiring_a, acquiring_b;
+    logic plate_held;
 
     assign acquiring_a      = acq_a_bef || acq_a_aft;
     assign acquiring_b      = acq_b_bef || acq_b_aft;
@@ -231,6 +232,7 @@ module sequencer (
             cap_bus_b    <= 1'b0;
             plate_test   <= 1'b0;
             plate_ref_n  <= 1'b0;
+            plate_held   <= 1'b0;
         end else begin
             int_reset_n  <= !in_reset && hold_count == '0;
             filt_reset_n <= !in_reset;
@@ -255,9 +257,11 @@ module sequencer (
             cap_bus_a   <= connect && !read_b;
             cap_bus_b   <= connect &&  read_b;
 
-            // Plate leaves VREF one cycle before it meets VTEST, and back.
-            plate_ref_n <= plate_request || plate_test;
-            plate_test  <= plate_request && plate_ref_n;
+            // Plate leaves VREF one cycle before it meets VTEST, and back. A request that drops
+            // for one cycle waits again, so the plate never meets VTEST on a one-cycle gap.
+            plate_held  <= plate_request;
+            plate_ref_n <= plate_request || plate_held;
+            plate_test  <= plate_request && plate_held;
         end
 
 endmodule

@@ -50,3 +50,14 @@ def test_bench_script_fails_when_the_design_does_not_compile(tmp_path):
                          env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(tmp_path / "run")})
     assert run.returncode != 0
     assert "failures = " not in run.stdout
+
+
+def test_stimulus_without_resets_fails_on_coverage(tmp_path):
+    project = copy_project(tmp_path)
+    patch = ROOT / "tests" / "cases" / "random_pins_without_resets.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=project, check=True)
+    run = subprocess.run(["bash", str(project / "logic" / "bench.sh")], capture_output=True, text=True,
+                         env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(tmp_path / "run")})
+    assert run.returncode == 0, run.stderr
+    assert "FAIL coverage: no reset between clock edges in the random runs" in run.stdout
+    assert "failures = 1" in run.stdout.splitlines()
