@@ -113,7 +113,7 @@ build/netlist/channel_driven.spice: netlist/channel.spice bench/channel_driven.p
 # ----------------------------------------------------------------------------
 
 sim: netlist rtl layout
-	@echo "sim: the whole channel at typical, about 4 CPU minutes"
+	@echo "sim: the whole channel at typical, about one CPU minute"
 	signoff sim signoff/channel.toml chain --corner typical
 
 test:

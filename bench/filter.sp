@@ -28,9 +28,12 @@ xfilter IN OUT BYP2 BYP1 BYP0 BYPB2 BYPB1 BYPB0 RST RSTB AVDD 0 bandwidth_filter
 
 vavdd AVDD 0 {vdd}
 
-xbw0_080   AVDD filter_case level=0.8
-xbw0_165   AVDD filter_case level=1.65
-xbw0_250   AVDD filter_case level=2.5
+xbw0_080    AVDD filter_case level=0.8
+xbw0_120    AVDD filter_case level=1.2
+xbw0_165    AVDD filter_case level=1.65
+xbw0_200    AVDD filter_case level=2.0
+xbw0_220    AVDD filter_case level=2.2
+xbw0_250    AVDD filter_case level=2.5
 xbw1_165   AVDD filter_case level=1.65 bypass0=0
 xbw2_165   AVDD filter_case level=1.65 bypass0=0 bypass1=0
 xbw3_080   AVDD filter_case level=0.8  bypass0=0 bypass1=0 bypass2=0
@@ -66,18 +69,42 @@ echo "filter_kohm = $&r_bw3_165  (BW 3, 1.65 V)"
 echo "filter_kohm = $&r_bw3_250  (BW 3, 2.5 V)"
 
 * ----------------------------------------------------------------------------
-* Bypass switches, each across its section
+* Bypass switches, each across its section, over the range
 * ----------------------------------------------------------------------------
 
 let s0_080 = (v(xbw0_080.xfilter.n1) - v(xbw0_080.xfilter.n2)) / 0.2e-6
 let s1_080 = (v(xbw0_080.xfilter.n2) - v(xbw0_080.xfilter.n3)) / 0.2e-6
 let s2_080 = (v(xbw0_080.xfilter.n3) - 0.8) / 0.2e-6
+let s0_120 = (v(xbw0_120.xfilter.n1) - v(xbw0_120.xfilter.n2)) / 0.2e-6
+let s1_120 = (v(xbw0_120.xfilter.n2) - v(xbw0_120.xfilter.n3)) / 0.2e-6
+let s2_120 = (v(xbw0_120.xfilter.n3) - 1.2) / 0.2e-6
+let s0_165 = (v(xbw0_165.xfilter.n1) - v(xbw0_165.xfilter.n2)) / 0.2e-6
+let s1_165 = (v(xbw0_165.xfilter.n2) - v(xbw0_165.xfilter.n3)) / 0.2e-6
+let s2_165 = (v(xbw0_165.xfilter.n3) - 1.65) / 0.2e-6
+let s0_200 = (v(xbw0_200.xfilter.n1) - v(xbw0_200.xfilter.n2)) / 0.2e-6
+let s1_200 = (v(xbw0_200.xfilter.n2) - v(xbw0_200.xfilter.n3)) / 0.2e-6
+let s2_200 = (v(xbw0_200.xfilter.n3) - 2.0) / 0.2e-6
+let s0_220 = (v(xbw0_220.xfilter.n1) - v(xbw0_220.xfilter.n2)) / 0.2e-6
+let s1_220 = (v(xbw0_220.xfilter.n2) - v(xbw0_220.xfilter.n3)) / 0.2e-6
+let s2_220 = (v(xbw0_220.xfilter.n3) - 2.2) / 0.2e-6
 let s0_250 = (v(xbw0_250.xfilter.n1) - v(xbw0_250.xfilter.n2)) / 0.2e-6
 let s1_250 = (v(xbw0_250.xfilter.n2) - v(xbw0_250.xfilter.n3)) / 0.2e-6
 let s2_250 = (v(xbw0_250.xfilter.n3) - 2.5) / 0.2e-6
 echo "bypass_ohm = $&s0_080  (25 kOhm section, 0.8 V)"
 echo "bypass_ohm = $&s1_080  (50 kOhm section, 0.8 V)"
 echo "bypass_ohm = $&s2_080  (100 kOhm section, 0.8 V)"
+echo "bypass_ohm = $&s0_120  (25 kOhm section, 1.2 V)"
+echo "bypass_ohm = $&s1_120  (50 kOhm section, 1.2 V)"
+echo "bypass_ohm = $&s2_120  (100 kOhm section, 1.2 V)"
+echo "bypass_ohm = $&s0_165  (25 kOhm section, 1.65 V)"
+echo "bypass_ohm = $&s1_165  (50 kOhm section, 1.65 V)"
+echo "bypass_ohm = $&s2_165  (100 kOhm section, 1.65 V)"
+echo "bypass_ohm = $&s0_200  (25 kOhm section, 2.0 V)"
+echo "bypass_ohm = $&s1_200  (50 kOhm section, 2.0 V)"
+echo "bypass_ohm = $&s2_200  (100 kOhm section, 2.0 V)"
+echo "bypass_ohm = $&s0_220  (25 kOhm section, 2.2 V)"
+echo "bypass_ohm = $&s1_220  (50 kOhm section, 2.2 V)"
+echo "bypass_ohm = $&s2_220  (100 kOhm section, 2.2 V)"
 echo "bypass_ohm = $&s0_250  (25 kOhm section, 2.5 V)"
 echo "bypass_ohm = $&s1_250  (50 kOhm section, 2.5 V)"
 echo "bypass_ohm = $&s2_250  (100 kOhm section, 2.5 V)"

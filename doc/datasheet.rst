@@ -156,8 +156,9 @@ crossings of the corners in ``doc/crossings.rst``).
      - Note
    * - AB_SEL, CF, BW, TEST_EN steady
      -
-     - from one clock cycle before t0 to one cycle after. The benches set CF 1 us and AB_SEL
-       0.5 us ahead.
+     - from one clock cycle before t0 to one cycle after. The test-gain bench sets CF 1 us and
+       AB_SEL 0.5 us ahead, the periodic benches change AB_SEL 2 us ahead with CF fixed, and the
+       ripple bench changes AB_SEL 0.1 us ahead.
    * - IRST and SBEF rise (t0)
      - t0 + 26 ns
      - integrator reset closes and the filter's reset bypass lets the integrator drive both caps
@@ -388,8 +389,8 @@ The start-up bench (``bench/startup.sp``) runs the sequence in the following tab
    * - 6 to 7 us
      - DVDD ramps up
    * - 8 us
-     - RST_N rises. The sequencer's outputs leave reset two clock edges later, with CF code 1
-       and BW 0 until the first IRST rise.
+     - RST_N rises. The sequencer's outputs leave reset on the third rising clock edge after it
+       (8.026 us in the start-up record), with CF code 1 and BW 0 until the first IRST rise.
 
 RST_N clears every register at once and holds the switches in the reset state above. CLK must
 run before RST_N rises, and the first IRST rise should follow at least three cycles after

@@ -66,7 +66,9 @@ is named.
      - One diode and a stronger NMOS on the second node.
    * - bandwidth_filter
      - Bypass T-gates of 4 um and 8 um gave 460 to 930 Ohm each, an 11 % error of tau at BW = 0.
-     - Widened to 16 um and 32 um, they give 120 to 240 Ohm each.
+     - Widened to 16 um and 32 um, they give 115 to 367 Ohm each from 0.8 to 2.5 V, the most at
+       2.0 V at slow_cold, where both halves of a T-gate are weakest (``filter`` bench with six
+       levels, at the three corners), so tau at BW = 0 is within 1.5 %.
    * - sequencer
      - An IRST rise that changed AB_SEL while a before or after window was still open opened the
        old set's acquisition switches and closed the new set's on the same clock edge, so both

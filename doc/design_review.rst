@@ -180,8 +180,10 @@ the typical corner unless a corner is named.
        VSS in turn, with the opening frame's step part and the sampled part printed apart and
        SBEF 7.5 us after IRST falls. The AVDD path was the PMOS halves of the switches that sit at
        VREF (the reset switch, the bank's and test plate's VREF switches), whose wells and gates on
-       AVDD coupled into the summing node and plates. They are gone, and AVDD and DVDD now meet
-       the row. VSS missed it through the ripple that the line keeps on the summing node when
+       AVDD coupled into the summing node and plates. They are gone. One AVDD path came back with
+       the reset dummy of R16, whose gate sits on RSTB at AVDD through the whole integration and
+       couples 2.47 fF into the summing node (an AC run of the dummy alone at 0.8 V, tt, 27 C,
+       outside CI), within the 5 fF that the plan allows from AVDD. AVDD and DVDD meet the row. VSS missed it through the ripple that the line keeps on the summing node when
        the reset opens and through the filter's 10 MHz residue on the VSS-referred sample caps.
        The sequencer now opens the integrator reset 300 ns after the bypass, and the filter has
        a second pole (2 pF between the halves of its fixed resistor). A filter on the input

@@ -10,8 +10,8 @@ bandwidth_filter.sch  switchable rppd RC filter with reset bypass
 T {R2 to R8: 25k rppd units, R1 and R9 12.5k halves, w 1u for matching} 0 -120 0 0 0.2 0.2 {}
 T {R1 and R9 fixed, R2 bypassed by BYP0, R3 and R4 by BYP1, R5 to R8 by BYP2} 0 -95 0 0 0.2 0.2 {}
 T {C1: 2 pF between the fixed halves, a second pole against the VSS ripple residue at 10 MHz} 0 -20 0 0 0.2 0.2 {}
-T {M1 to M6: bypass T-gates, 120 to 240 ohm each over 0.8 to 2.5 V} 0 -70 0 0 0.2 0.2 {}
-T {M7, M8: reset bypass, 200 to 400 ohm so the integrator drives the caps} 0 -45 0 0 0.2 0.2 {}
+T {M1 to M6: bypass T-gates, 115 to 370 ohm each over 0.8 to 2.5 V, most near 2 V at slow_cold} 0 -70 0 0 0.2 0.2 {}
+T {M7, M8: reset bypass, 180 to 410 ohm so the integrator drives the caps} 0 -45 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 100 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -300 140 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -300 180 0 0 {name=p3 lab=BYP2}

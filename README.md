@@ -82,7 +82,7 @@ The channel model (`model/`, described in the document "Channel model") is fitte
 corner by the `model` bench, which runs its own block decks and one transistor frame and prints
 the model's figures and its agreement with that frame.
 
-Four targets run outside CI and write what they found into `doc/`.
+Five targets run outside CI and write what they found into `doc/`.
 
 | Target | Runs |
 |---|---|
