@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 """Prints each row's worst figure, its corner and its margin to the nearest limit, as a Markdown
-table, from the limits file and the values.csv that `signoff run` wrote."""
+table, from the limits files and the values.csv that `signoff run` wrote."""
 
 import argparse
 import csv
@@ -83,11 +83,12 @@ def table(limits, values):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="results_table")
-    parser.add_argument("limits", help="locked limits file")
+    parser.add_argument("limits", nargs="+", help="limits files: the locked one, then the project's own rows")
     parser.add_argument("values", help="values.csv of the run")
     options = parser.parse_args(arguments)
     try:
-        print(table(read_limits(options.limits), read_values(options.values)))
+        rows = [row for path in options.limits for row in read_limits(path)]
+        print(table(rows, read_values(options.values)))
     except TableError as error:
         print(f"results_table: error: {error}", file=sys.stderr)
         return 2

@@ -60,3 +60,13 @@ def test_garbled_value_fails(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     assert results_table.main([str(tmp_path / "absent.toml"), str(tmp_path / "absent.csv")]) == 2
     assert "no such file" in capsys.readouterr().err
+
+
+def test_rows_of_several_limits_files_in_order(tmp_path, capsys):
+    limits, values = files(tmp_path, ["power,typical,3.1,mW,schematic", "coupling,typical,12,ppm,layout"])
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "coupling"\nabout = "Coupling"\nunit = "ppm"\nmax = 50\n')
+    assert results_table.main([str(limits), str(own), str(values)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" | ")[0] for line in lines[2:]] == ["| Memory", "| Power", "| Coupling"]
+    assert lines[4].split(" | ")[5] == "38"
