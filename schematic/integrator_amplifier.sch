@@ -48,24 +48,24 @@ C {devices/lab_pin.sym} 2180 120 0 0 {name=l22 sig_type=std_logic lab=IB_INT}
 C {devices/lab_pin.sym} 2220 90 0 1 {name=l23 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 2220 120 0 1 {name=l24 sig_type=std_logic lab=AVDD}
 T {M4: IB_INT diode, one unit} 2140 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 440 0 0 {name=M5 w=180u l=4u ng=18 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 440 0 0 {name=M5 w=540u l=6u ng=54 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 410 0 1 {name=l25 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l26 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {M5: 180 uA sinks, 18 units, long for 1/f} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 440 0 0 {name=M6 w=180u l=4u ng=18 model=sg13_hv_nmos spiceprefix=X}
+T {M5: 180 uA sinks, 18 units, low Vdsat, long for ro and 1/f} 340 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 440 0 0 {name=M6 w=540u l=6u ng=54 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 410 0 1 {name=l29 sig_type=std_logic lab=FOLDN}
 C {devices/lab_pin.sym} 740 440 0 0 {name=l30 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 780 470 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 440 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 440 0 0 {name=M7 w=120u l=2u ng=12 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 440 0 0 {name=M7 w=360u l=2u ng=36 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 410 0 1 {name=l33 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 1100 440 0 0 {name=l34 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1140 470 0 1 {name=l35 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} 1140 440 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {M7: NMOS cascodes at 30 uA, wide for Vdsat, long for gm ro} 1060 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 440 0 0 {name=M8 w=120u l=2u ng=12 model=sg13_hv_nmos spiceprefix=X}
+T {M7: NMOS cascodes at 30 uA, wide for 0.25 V headroom at 85 C} 1060 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 440 0 0 {name=M8 w=360u l=2u ng=36 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1500 410 0 1 {name=l37 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1460 440 0 0 {name=l38 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1500 470 0 1 {name=l39 sig_type=std_logic lab=FOLDN}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1100 760 0 0 {name=l58 sig_type=std_logic lab=IB_INT}
 C {devices/lab_pin.sym} 1140 730 0 1 {name=l59 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 1140 760 0 1 {name=l60 sig_type=std_logic lab=AVDD}
 T {M13: one unit into the VBN diode} 1060 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 760 0 0 {name=M14 w=10u l=4u ng=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 760 0 0 {name=M14 w=30u l=6u ng=3 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1500 730 0 1 {name=l61 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1460 760 0 0 {name=l62 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1500 790 0 1 {name=l63 sig_type=std_logic lab=VSS}
@@ -116,12 +116,16 @@ C {devices/lab_pin.sym} 2180 760 0 0 {name=l70 sig_type=std_logic lab=IB_CAS}
 C {devices/lab_pin.sym} 2220 730 0 1 {name=l71 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 2220 760 0 1 {name=l72 sig_type=std_logic lab=AVDD}
 T {M16: copy of IB_CAS into the VBNC diode} 2140 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1080 0 0 {name=M17 w=1.8u l=4u ng=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1080 0 0 {name=M17 w=120u l=2u ng=12 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l73 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 380 1080 0 0 {name=l74 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 420 1110 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1110 0 1 {name=l75 sig_type=std_logic lab=FOLDREF}
 C {devices/lab_pin.sym} 420 1080 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {M17: VBNC diode, puts the fold nodes near 0.4 V} 340 990 0 0 0.2 0.2 {}
+T {M17: VBNC replica of the NMOS cascodes, a third of one at 10 uA} 340 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1480 1080 0 0 {name=R1 w=1u l=160u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1480 1050 0 1 {name=l81 sig_type=std_logic lab=FOLDREF}
+C {devices/lab_pin.sym} 1480 1110 0 1 {name=l82 sig_type=std_logic lab=VSS}
+T {R1: fold nodes at twice the sinks' Vdsat, 0.37 to 0.51 V} 1420 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 760 1080 0 0 {name=C1 C=5f model=cparasitic spiceprefix=X}
 C {devices/lab_pin.sym} 760 1050 0 1 {name=l77 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 760 1110 0 1 {name=l78 sig_type=std_logic lab=VSS}
