@@ -66,46 +66,66 @@ save i(vzero_int) i(vsink_int) i(vsink_foln) i(vtest_pin) i(vref_pin) i(vbusn_pi
 run
 
 * ----------------------------------------------------------------------------
+* Final bias currents
+* ----------------------------------------------------------------------------
+
+* Each copy's final current is its mean over the last 0.5 us of the run, 7.4 us after the AVDD
+* ramp ends. An operating point of this deck put the zero-current copy 1.7 % below the same
+* copy's steady transient current at typical, with equal node voltages, so it is not used.
+meas tran final_int  avg i(vsink_int) from=8.5u to=9u
+meas tran final_zero avg i(vzero_int) from=8.5u to=9u
+let final = abs(final_int)
+let final_ua = 1e6 * final
+echo "bias_current_ua = $&final_ua  (AVDD ramp, end of run)"
+
+* ----------------------------------------------------------------------------
 * Bias settling after the AVDD ramp and from zero current
 * ----------------------------------------------------------------------------
 
-* The last time outside 2 % of the final current sets settle_us. The final current must lie
+* The last time outside 2 % of the final current, up to the start of its mean, sets settle_us,
+* and the error is also printed at the limit, 5 us after the ramp ends. The final current must lie
 * within 5 to 15 uA of the 10 uA design, or the bias has not started and settle_us prints 1000 us.
-meas tran final_int find i(vsink_int) at=5.9u
-let error_int = abs(i(vsink_int) - final_int) / abs(final_int) - 0.02
-let last_int = vecmax(time * (error_int gt 0) * (time le 5.9u))
+let started = (final gt 5e-6) & (final lt 15e-6)
+let last_time = 8.5u
+
+let error_int = abs(abs(i(vsink_int)) - final) / final - 0.02
+let last_int = vecmax(time * (error_int gt 0) * (time le last_time))
 let settle = 1e6 * (last_int - 1.1u)
-let started = (abs(final_int) gt 5e-6) & (abs(final_int) lt 15e-6)
 let settle_us = (settle * (settle gt 0)) * started + 1000 * (1 - started)
 echo "settle_us = $&settle_us  (AVDD ramp)"
-let bias_ua = 1e6 * abs(final_int)
-echo "bias_current_ua = $&bias_ua  (AVDD ramp)"
+meas tran limit_int find i(vsink_int) at=6.1u
+let limit_error = 100 * abs(abs(limit_int) - final) / final
+echo "limit_error_pct = $&limit_error  (AVDD ramp, 5 us after the ramp)"
 
-meas tran final_zero find i(vzero_int) at=5.9u
-let error_zero = abs(i(vzero_int) - final_zero) / abs(final_zero) - 0.02
-let last_zero = vecmax(time * (error_zero gt 0) * (time le 5.9u))
+let final_alone = abs(final_zero)
+let started_zero = (final_alone gt 5e-6) & (final_alone lt 15e-6)
+let error_zero = abs(abs(i(vzero_int)) - final_alone) / final_alone - 0.02
+let last_zero = vecmax(time * (error_zero gt 0) * (time le last_time))
 let settle_zero = 1e6 * last_zero
-let started_zero = (abs(final_zero) gt 5e-6) & (abs(final_zero) lt 15e-6)
 let settle_zero_us = settle_zero * started_zero + 1000 * (1 - started_zero)
 echo "settle_us = $&settle_zero_us  (from zero current, AVDD up)"
-let zero_ua = 1e6 * abs(final_zero)
-echo "bias_current_ua = $&zero_ua  (from zero current, AVDD up)"
+meas tran limit_zero find i(vzero_int) at=5u
+let limit_zero_error = 100 * abs(abs(limit_zero) - final_alone) / final_alone
+let zero_ua = 1e6 * final_alone
+echo "bias_current_ua = $&zero_ua  (from zero current, end of run)"
+echo "limit_error_pct = $&limit_zero_error  (from zero current, at 5 us)"
 
 * ----------------------------------------------------------------------------
 * Currents while DVDD is absent
 * ----------------------------------------------------------------------------
 
-* VTEST sits 2 V above VREF, so a closed pair of plate switches would show here.
-let test_current = abs(i(vtest_pin))
-let bus_current = abs(i(vbusn_pin)) + abs(i(vbusp_pin))
-meas tran test_peak max test_current from=2u to=5.9u
-meas tran bus_peak  max bus_current  from=2u to=5.9u
+* VTEST sits 2 V above VREF, so a closed pair of plate switches would show here. The currents are
+* means over the window, because trapezoidal integration rings by a few nA from step to step in the
+* current of the 5 pF bus loads while their mean stays at a few pA.
+meas tran test_mean avg i(vtest_pin) from=2u to=5.9u
+meas tran busn_mean avg i(vbusn_pin) from=2u to=5.9u
+meas tran busp_mean avg i(vbusp_pin) from=2u to=5.9u
 meas tran avdd_idle avg i(vavdd_ramp) from=4u to=5.9u
-let test_ua = 1e6 * test_peak
-let bus_ua = 1e6 * bus_peak
+let test_na = 1e9 * abs(test_mean)
+let bus_na = 1e9 * (abs(busn_mean) + abs(busp_mean))
 let idle_ua = -1e6 * avdd_idle
-echo "vtest_current_ua = $&test_ua  (DVDD absent)"
-echo "bus_current_ua = $&bus_ua  (DVDD absent)"
+echo "vtest_current_na = $&test_na  (DVDD absent)"
+echo "bus_current_na = $&bus_na  (DVDD absent)"
 echo "avdd_current_ua = $&idle_ua  (DVDD absent)"
 rusage time
 .endc
