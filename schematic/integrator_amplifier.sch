@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1140 410 0 1 {name=l33 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 1100 440 0 0 {name=l34 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1140 470 0 1 {name=l35 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} 1140 440 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {M7: NMOS cascodes at 30 uA, wide for 0.25 V headroom at 85 C} 1060 350 0 0 0.2 0.2 {}
+T {M7: NMOS cascodes at 30 uA, wide for low Vdsat at 85 C} 1060 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 440 0 0 {name=M8 w=360u l=2u ng=36 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1500 410 0 1 {name=l37 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1460 440 0 0 {name=l38 sig_type=std_logic lab=VBNC}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 2220 790 0 1 {name=l69 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 2180 760 0 0 {name=l70 sig_type=std_logic lab=IB_CAS}
 C {devices/lab_pin.sym} 2220 730 0 1 {name=l71 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 2220 760 0 1 {name=l72 sig_type=std_logic lab=AVDD}
-T {M16: copy of IB_CAS into the VBNC diode} 2140 670 0 0 0.2 0.2 {}
+T {M16: copy of IB_CAS into the VBNC replica} 2140 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1080 0 0 {name=M17 w=120u l=2u ng=12 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l73 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 380 1080 0 0 {name=l74 sig_type=std_logic lab=VBNC}
