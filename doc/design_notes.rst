@@ -22,12 +22,23 @@ is named.
    * - integrator_amplifier
      - The first folded cascode gave 66 to 86 dB over the output range, because the fold node was
        loaded by the input pair's output conductance.
-     - Cascodes on the input pair, wider sinks and NMOS cascodes. The gain is now 91.6 dB or more
-       from 0.75 to 2.52 V at AVDD 3.0 V.
+     - Cascodes on the input pair, wider sinks and NMOS cascodes.
    * - integrator_amplifier
      - The cascode bias diodes put the fold nodes at 0.22 to 0.58 V and the top mirror at 0.14 V.
-     - The cascode bias diodes were resized, so the fold nodes sit near 0.4 V and the top mirror
-       near 0.25 V.
+     - The cascode bias diodes were resized, which put the fold nodes at 0.43 V (slow_cold),
+       0.48 V (typical) and 0.59 V (fast_hot) and the top mirror near 0.25 V.
+   * - integrator_amplifier
+     - At fast_hot the gain at a 0.75 V output was 76.4 dB (amplifier bench, commit 4c6ca09),
+       against 90 dB in the plan. The fold-node bias was a small NMOS diode at 22 times the
+       cascodes' current density, whose overdrive rises with temperature, so the fold node rose
+       to 0.59 V and left the cascode M8 0.16 V.
+     - First a replica of the cascodes at their current density on 10 uA through an rppd
+       resistor. Swept over 80 to 195 um of resistor, the gain at 0.75 V at fast_hot peaked near
+       87 dB with the fold node near 0.45 V, because the 180 um / 4 um sinks then had 0.31 V of
+       Vdsat and a small output resistance. The sinks are now 540 um / 6 um and the cascodes
+       360 um / 2 um, with the replica a third of one cascode on 160 um of rppd. The fold node
+       sits at about twice the sinks' Vdsat (0.37, 0.41 and 0.51 V at slow_cold, typical and
+       fast_hot), and the gain from 0.75 to 2.52 V is 92.5 dB or more (section 5).
    * - integrator_amplifier
      - The pair cascodes had their gates on VSS, so the pair's drains followed VSS and the
        summing-node device's gate-drain capacitance carried VSS into the summing node. Out of
@@ -400,7 +411,151 @@ the switches and the bus. The bow fits at each corner, so the switches carry no 
      - -0.25 to 2.28 mV
      - 0.029 %
 
-5. CPU of CI
+5. Plan figures as rows
+=======================
+
+The plan's block figures that no row of the specification judges are rows of the project's own
+in the channel configuration, under "Plan figures", and hold at every corner. The worst figure
+of each row at each corner is given in the following table, from ``signoff sim`` of each bench on
+this branch at 430bf4b. The slew row reads the rising and the falling step, and the rising one
+is the smaller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 12 12 12 14
+
+   * - Row
+     - Figure
+     - Limit
+     - slow_cold
+     - typical
+     - fast_hot
+   * - integrator_gain
+     - ``amplifier.amplifier_gain_db``
+     - at least 90 dB
+     - 92.50
+     - 94.35
+     - 94.27
+   * - follower_slew
+     - ``settle.slew_v_per_us``
+     - at least 15 V/us
+     - 16.44
+     - 20.87
+     - 28.68
+   * - follower_input_change
+     - ``stability.follower_input_change_ff``
+     - at most 15 fF
+     - 8.12
+     - 8.61
+     - 9.38
+   * - image_lag
+     - ``linearity.lag_mv``
+     - within 0.1 mV
+     - -0.0004
+     - -0.0006
+     - 0.0004
+   * - vtest_current_unpowered
+     - ``startup.vtest_current_na``
+     - at most 1 nA
+     - 0.022
+     - 0.019
+     - 0.018
+   * - bus_current_unpowered
+     - ``startup.bus_current_na``
+     - at most 1 nA
+     - 0.0018
+     - 0.0062
+     - 0.27
+
+The gain is lowest at 2.52 V at slow_cold and typical, and at 0.75 V at fast_hot. With the new
+fold-node bias the same benches on this branch at 430bf4b also gave an integrator phase margin of
+83.5, 78.1 and 73.7 deg (slow_cold, typical, fast_hot), noise of 600.0 e at typical, power of
+3.112 mW at typical, a CDS output of 0.4986 and 0.4987 V at typical, a test-mode gain error of
+-0.63 % at worst at typical, a nonlinearity of 0.0124, 0.0249 and 0.0309 % FS (slow_cold,
+typical, fast_hot) and a model agreement of 0.110 % at typical.
+
+Each row was run once on a copy of the design or bench that was broken on purpose or given a
+made input, and each failed. The cases are given in the following table, with the run that made
+each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 16 16
+
+   * - Row
+     - Broken copy
+     - Run
+     - Figure
+   * - integrator_gain
+     - The fold-node bias of commit 4c6ca09 (a small NMOS diode for VBNC)
+     - amplifier, fast_hot
+     - 76.42 dB at 0.75 V
+   * - follower_slew
+     - The follower bias sinks of the bias generator (M7, M8) at half width, 2 um
+     - settle, slow_cold
+     - 8.14 V/us rising
+   * - follower_input_change
+     - 20 fF added on the follower pair's input at 2.52 V in the bench, so 10 fF on each follower
+     - stability, typical
+     - 18.61 fF
+   * - image_lag
+     - A made trap release in the bench: 3 fC of pixel charge (0.1 % of full scale) in frame 4,
+       the zero frame after the full-scale frame on A
+     - linearity, typical
+     - 1.496 mV
+   * - vtest_current_unpowered
+     - 1 GOhm from VTEST to VREF in the bench, as a leaking plate switch pair
+     - startup, typical
+     - 2.018 nA
+   * - bus_current_unpowered
+     - 1 GOhm from BUSP to AVDD in the bench, as a leaking bus switch
+     - startup, typical
+     - 2.948 nA
+   * - bias_startup
+     - A made creep in the bench: 9 uA injected into the bias output's ammeter node, falling to
+       zero from 1.1 to 11.1 us, so the measured current creeps from 1 to 10 uA over 10 us
+     - startup, typical
+     - 7.40 us, 30.1 % off at the limit
+
+The filter's reset bypass left open (M7 gate on VSS, M8 gate on AVDD) did not fail the lag row:
+it gave 0.053 mV (linearity, typical), because the before cap tracks for five tau_total after IRST
+falls and the after cap tracks again before its sample, so both settle through the filter alone.
+The lag row therefore guards against charge that reaches the next frame, which the made trap
+release above stands for.
+
+The start-up bench took the final bias current at 5.9 us, so its settling figure could not pass
+about 4.8 us, and a creep like the one above printed 4.7 us there (design review, R23). The
+final current of each bias
+copy is now its mean over the last 0.5 us of the 9 us run, 7.4 us after the AVDD ramp ends, and the
+settling time is the last time outside 2 % of it up to 8.5 us. The bench also prints the error
+5 us after the ramp (``limit_error_pct``), below 0.0001 % at the three corners. The planted fault of the
+start-up kick's gate still applies and gave 1000 us (startup, typical, on a copy of this branch at
+430bf4b). The run's cost is unchanged, 42 to 53 s of CPU.
+
+The failures below were met while making these rows, at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Bench
+     - Failure and cause
+     - Fix
+   * - startup
+     - A final current from the deck's operating point (AVDD_UP up, AVDD down) was 9.856 uA for
+       the zero-current copy, 1.7 % below the same copy's steady transient current of
+       10.022 uA, with its node voltages equal to five digits in both. A bias generator alone in
+       a deck gave 10.022 uA from both. The cause was not found.
+     - The final current is taken from the end of the transient instead.
+   * - startup
+     - The DVDD-absent currents were the peaks of the pin currents, and changed from 1.6 to
+       5.5 nA on the bus between runs that differed only in an unrelated source. Trapezoidal
+       integration rings by a few nA from step to step in the current of the 5 pF bus loads, while
+       the mean over the window is a few pA.
+     - The currents are the means over 2 to 5.9 us. A closed plate switch pair or a follower
+       on the bus would draw a steady current, which the mean keeps.
+
+6. CPU of CI
 ============
 
 The sign-off's time in the first landing's clean-clone CI, in the clean-clone CI of commit 054a846
@@ -482,7 +637,7 @@ In the CI of commit 99f0f00 the longest single run took 454 s of analysis time (
 slow_cold), and the whole of CI 612 s of wall time. Alone on the machine, the three ripple runs
 at typical took 200, 163 and 263 s.
 
-6. Model
+7. Model
 ========
 
 The failures below were met while building the model and its command bench, at typical.
