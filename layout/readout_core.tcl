@@ -436,15 +436,17 @@ set unit_cell [instance list celldef generated]
 select cell generated
 delete
 
-# Common centroid: each set has one unit in each quadrant, point-symmetric, and the mirror
-# about the vertical axis swaps before and after. Row 0 is the top row.
+# Common centroid: each net has one unit in each quadrant, point-symmetric. Set A fills the
+# outer columns and set B the inner ones, so across every 3.6 gap a unit meets only its own set,
+# and the caps of the two sets face each other only across the shielded channels. Row 0 is the
+# top row.
 set pattern {
-    {A_BEF B_BEF B_AFT A_AFT}
-    {B_AFT A_AFT A_BEF B_BEF}
-    {B_BEF A_BEF A_AFT B_AFT}
-    {A_AFT B_AFT B_BEF A_BEF}
+    {A_BEF B_BEF B_BEF A_BEF}
+    {A_AFT B_AFT B_AFT A_AFT}
+    {A_AFT B_AFT B_AFT A_AFT}
+    {A_BEF B_BEF B_BEF A_BEF}
 }
-set channel_nets {A_BEF B_BEF B_AFT A_AFT}
+set channel_nets {A_BEF A_AFT B_BEF B_AFT}
 
 set plate        40.37
 set plate_gap    3.63
@@ -476,56 +478,122 @@ sideways
 # Distribution lines: the four sample nets between five grounded shields
 set distribution_y0    [expr {$half_top_y + 3.0}]
 set distribution_pitch 4.0
-set distribution_index {A_BEF 1 B_BEF 3 B_AFT 5 A_AFT 7}
-set array_y3 [expr {$distribution_y0 + 8 * $distribution_pitch + 6.0 + 21.0}]
+set distribution_index {A_BEF 1 B_AFT 3 B_BEF 5 A_AFT 7}
 
 proc distribution_y {index} {
     return [expr {$::distribution_y0 + $index * $::distribution_pitch}]
 }
 
+# Dummy ring: 12 wide cap_cmim strips at the units' own 3.23 spacing, top plates on ground.
+# Every unit then meets MIM across three of its sides and a channel across the fourth.
+set mim          40.77
+set mim_gap      [expr {$row_pitch - $mim}]
+set dummy_width  12.0
+set dummy_offset [expr {$mim / 2.0 + $mim_gap + $dummy_width / 2.0}]
+set sheet_margin 5.0
+set sheet_bottom [expr {[distribution_y 8] + 4.0}]
+set array_y3     [expr {$sheet_bottom + $sheet_margin + $dummy_width + $mim_gap + $mim / 2.0}]
+
+proc unit_x {column} {
+    return [expr {$::axis - ([lindex $::column_x 3] - [lindex $::column_x 0]) / 2.0 \
+        + [lindex $::column_x $column]}]
+}
+
+proc unit_y {row} {
+    return [expr {$::array_y3 + (3 - $row) * $::row_pitch}]
+}
+
 foreach row {0 1 2 3} {
-    set y [expr {$array_y3 + (3 - $row) * $row_pitch}]
     foreach column {0 1 2 3} {
-        set x [lindex $column_x $column]
         set net [lindex $pattern $row $column]
-        place $unit_cell XC${net}_${row}${column} [expr {$x + $axis - [lindex $column_x 3] / 2.0 - [lindex $column_x 0] / 2.0}] $y
+        place $unit_cell XC${net}_${row}${column} [unit_x $column] [unit_y $row]
     }
 }
 
-# Bottom plates: one Metal5 sheet under the whole array, which also grounds the shields above it
-set array_left   [expr {$axis - ([lindex $column_x 3] - [lindex $column_x 0]) / 2.0 - 20.985}]
-set array_right  [expr {2 * $axis - $array_left}]
-set array_bottom [expr {$array_y3 - 20.985}]
-set array_topy   [expr {$array_y3 + 3 * $row_pitch + 20.985}]
-set shield_top   [expr {$array_topy + 4.0}]
-rect metal5 $array_left [expr {$array_bottom - 2.0}] $array_right $shield_top
+proc dummy_cell {width height} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim generated w $width l $height
+    set cell [instance list celldef generated]
+    select cell generated
+    delete
+    return $cell
+}
+set dummy_side   [dummy_cell $dummy_width $mim]
+set dummy_end    [dummy_cell $mim $dummy_width]
+set dummy_corner [dummy_cell $dummy_width $dummy_width]
+
+# Each dummy's top plate leaves outwards on TopMetal1 and drops to the sheet beyond the MIM
+set ring_left   [expr {[unit_x 0] - $dummy_offset}]
+set ring_right  [expr {[unit_x 3] + $dummy_offset}]
+set ring_top    [expr {[unit_y 0] + $dummy_offset}]
+set ring_bottom [expr {[unit_y 3] - $dummy_offset}]
+set tie_reach   [expr {$dummy_width / 2.0 + 3.5}]
+set dummies {}
+foreach row {0 1 2 3} {
+    lappend dummies [list $dummy_side $ring_left  [unit_y $row] -1 0]
+    lappend dummies [list $dummy_side $ring_right [unit_y $row] 1 0]
+}
+foreach column {0 1 2 3} {
+    lappend dummies [list $dummy_end [unit_x $column] $ring_top 0 1]
+    lappend dummies [list $dummy_end [unit_x $column] $ring_bottom 0 -1]
+}
+foreach x [list $ring_left $ring_right] {
+    foreach y [list $ring_top $ring_bottom] {
+        lappend dummies [list $dummy_corner $x $y [expr {$x < $axis ? -1 : 1}] 0]
+    }
+}
+set count 0
+foreach dummy $dummies {
+    lassign $dummy cell x y dx dy
+    place $cell XDUMMY$count $x $y
+    set tx [expr {$x + $dx * $tie_reach}]
+    set ty [expr {$y + $dy * $tie_reach}]
+    if {$dx != 0} { hline metal6 $y $x $tx 2.0 } else { vline metal6 $x $y $ty 2.0 }
+    topvia1 $tx $ty
+    incr count
+}
+
+# Bottom plates: one Metal5 sheet under the array and its ring, which also grounds the shields
+# and the dummies' top plates
+set edge_reach   [expr {$dummy_width / 2.0 + $sheet_margin}]
+set sheet_left   [expr {$ring_left - $edge_reach}]
+set sheet_right  [expr {$ring_right + $edge_reach}]
+set shield_top   [expr {$ring_top + $edge_reach}]
+rect metal5 $sheet_left $sheet_bottom $sheet_right $shield_top
 
 # Channel lines alternate shield and sample net, so no two sample nets run side by side. Each
 # channel is 34 wide: nine TopMetal2 lines at the minimum width and space.
 proc channel_x {channel_index position} {
-    set left_edge [expr {$::axis - ([lindex $::column_x 3] - [lindex $::column_x 0]) / 2.0 \
-        + [lindex $::column_x [expr {2 * $channel_index}]] + $::plate / 2.0}]
+    set left_edge [expr {[unit_x [expr {2 * $channel_index}]] + $::plate / 2.0}]
     return [expr {$left_edge + 1.0 + $position * $::track_step}]
 }
 
+# Each set's tracks lie on its own side of a channel, so no top-plate tab passes under a track
+# of the other set. The second channel is the first one mirrored.
+set channel_position {
+    0 {A_BEF 1 A_AFT 3 B_BEF 5 B_AFT 7}
+    1 {B_AFT 1 B_BEF 3 A_AFT 5 A_BEF 7}
+}
+
 proc channel_track {channel_index net} {
-    return [channel_x $channel_index [dict get $::distribution_index $net]]
+    return [channel_x $channel_index [dict get $::channel_position $channel_index $net]]
 }
 
 # Metal5 wider than 30 needs slits except under a MIM, so the sheet leaves the channels open
-# between its bands above and below the array.
+# between its bands above and below the ring.
 foreach channel_index {0 1} {
     set x1 [channel_x $channel_index 0]
-    box [fmt [expr {$x1 - 0.2}]] [fmt $array_bottom] [fmt [expr {$x1 + 32.2}]] [fmt $array_topy]
+    box [fmt [expr {$x1 - 0.2}]] [fmt [expr {$ring_bottom - $dummy_width / 2.0}]] \
+        [fmt [expr {$x1 + 32.2}]] [fmt [expr {$ring_top + $dummy_width / 2.0}]]
     erase metal5
 }
 
 # Top plates: TopMetal1 tabs into the two channels
 foreach row {0 1 2 3} {
-    set y [expr {$array_y3 + (3 - $row) * $row_pitch}]
+    set y [unit_y $row]
     foreach column {0 1 2 3} {
         set net [lindex $pattern $row $column]
-        set cx [expr {$axis - ([lindex $column_x 3] - [lindex $column_x 0]) / 2.0 + [lindex $column_x $column]}]
+        set cx [unit_x $column]
         set channel_index [expr {$column / 2}]
         set tx [channel_track $channel_index $net]
         set ty [expr {$column == 0 || $column == 3 ? $y + 8.0 : $y - 8.0}]
@@ -535,14 +603,13 @@ foreach row {0 1 2 3} {
     }
 }
 
-# Channel tracks down to their distribution lines
-set highest [expr {$array_y3 + 3 * $row_pitch + 8.0}]
+# Channel tracks through the whole distribution, so that every track crosses every line
+set highest [expr {[unit_y 0] + 8.0}]
 foreach channel_index {0 1} {
     foreach net $channel_nets {
         set tx [channel_track $channel_index $net]
-        set dy [distribution_y [dict get $distribution_index $net]]
-        vline metal7 $tx $dy [expr {$highest + 1.0}] 2.0
-        topvia2 $tx $dy
+        vline metal7 $tx [expr {[distribution_y 0] - 1.0}] [expr {$highest + 1.0}] 2.0
+        topvia2 $tx [distribution_y [dict get $distribution_index $net]]
     }
 }
 
@@ -554,6 +621,24 @@ set distribution_to    [expr {max($distribution_right, $right_x0) + 1.0}]
 for {set index 0} {$index <= 8} {incr index} {
     hline metal6 [distribution_y $index] $distribution_from $distribution_to 2.0
 }
+
+# Each follower's half joins the before caps of both sets (or both after caps), which couples
+# A-before to B-before and A-after to B-after there. Gaps in the shields between A-before and
+# B-after and between B-before and A-after, midway between the channels and at both ends, add
+# the same coupling to the other two pairs. The lengths were set on the extracted core by the
+# coupling bench.
+set balance_middle 60.0
+set balance_end    30.0
+foreach index {2 6} {
+    set y [distribution_y $index]
+    foreach {x1 x2} [list [expr {$axis - $balance_middle / 2.0}] [expr {$axis + $balance_middle / 2.0}] \
+                          $distribution_from [expr {$distribution_from + $balance_end}] \
+                          [expr {$distribution_to - $balance_end}] $distribution_to] {
+        box [fmt $x1] [fmt [expr {$y - 1.0}]] [fmt $x2] [fmt [expr {$y + 1.0}]]
+        erase metal6
+    }
+}
+
 foreach channel_index {0 1} {
     foreach position {0 2 4 6 8} {
         set sx [channel_x $channel_index $position]
@@ -575,18 +660,18 @@ proc half_x {side x} {
     return [expr {$::right_x0 - $x}]
 }
 
-# Sample caps up to the distribution, ground up to the bottom plates
+# Sample caps up through the whole distribution, like the tracks, and ground up to the sheet
 foreach side {BEF AFT} {
     foreach {generic net} [list CAPA A_$side CAPB B_$side] {
         set x [half_x $side $spine($generic)]
         set dy [distribution_y [dict get $distribution_index $net]]
-        vline metal4 $x $half_top_y $dy 0.3
+        vline metal4 $x $half_top_y [distribution_y 8] 0.3
         via via4 $x $dy
         topvia1 $x $dy
     }
     set x [half_x $side $spine(VSS)]
-    vline metal4 $x $half_top_y [expr {$array_bottom - 1.0}] 0.3
-    via via4 $x [expr {$array_bottom - 1.0}]
+    vline metal4 $x $half_top_y [expr {$sheet_bottom + 1.0}] 0.3
+    via via4 $x [expr {$sheet_bottom + 1.0}]
 }
 
 # Shared controls and supplies on Metal3 lines under both halves
