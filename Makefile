@@ -68,7 +68,7 @@ doc/readout_core.png: build/layout/readout_core.gds layout/plot_layout.py
 
 # Every channel bench replays a record of the sequencer's outputs, which its schedule draws from
 # rtl/sequencer.sv in Icarus. Only chain_cosim, outside CI, runs the sequencer inside ngspice.
-SCHEDULES := testgain startup ripple
+SCHEDULES := testgain startup ripple coupling
 PERIODIC  := chain linearity power
 RECORDS   := $(SCHEDULES:%=build/%_record.inc) $(PERIODIC:%=build/%_record.inc)
 

@@ -45,7 +45,8 @@ bdrive_p  BUSP 0 I = (v(BUSP) - v(LEVEL_P)) / 100 * v(DRIVE)
 * ----------------------------------------------------------------------------
 
 * Each slot is 25 cycles of 10 ns: release, 17 precharge, break, 6 on the bus, as the sequencer
-* gives them at DVDD level. pair_drive turns them into the core's switch controls.
+* gives them at DVDD level. pair_drive turns them into the core's switch controls. The sequencer's
+* closing park is left out, so the tested slot starts from the previous channel's level.
 .param tp=30n td=330n edge=1n hi={dvdd}
 vset      SET_S      0 PWL(0 {hi} 5n {hi} {5n+edge} 0)
 vpfrst_n  PFRST_N_S  0 PWL(0 0 {tp} 0 {tp+edge} {hi} {tp+260n} {hi} {tp+260n+edge} 0)

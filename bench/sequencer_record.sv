@@ -10,7 +10,7 @@
 // co-simulation's phase.
 `timescale 1ns/1ps
 
-module sequencer_record;
+module sequencer_record #(parameter longint READ = 1200);
 
     // ------------------------------------------------------------------------
     // Pins
@@ -119,7 +119,6 @@ module sequencer_record;
 
     // Every channel bench shares this frame shape. SBEF rises with IRST.
     localparam longint RESET      = 1000;    // IRST high
-    localparam longint READ       = 1200;    // IRST rise to RD_EN rise
     localparam longint READ_WIDTH = 100;     // RD_EN high
     localparam longint TRACK      = 100;     // SBEF fall to SAFT rise
 

@@ -351,14 +351,25 @@ present frame. Its phases are given in the following table, with r the RD_EN ris
    * - end
      - 286 ns
      - follower inputs back on VPRE
+   * - park
+     - 296 to 396 ns (10 cycles)
+     - each follower drives its bus line to VPRE
 
 The acquisition switches of the read set stay open for the whole slot. RD_EN may fall at any
 time before its next rise, and a rise during a slot is ignored. The slots of successive
-channels on one bus must start at least 25 cycles (250 ns) apart, which leaves one cycle
-between one channel's caps leaving the bus and the next channel's follower joining it. The
-memory and settle benches place them 300 ns apart. The benches put each slot 1.2 us after the
-IRST rise of the frame that acquires on the other set. A read moves the acquisition of the
-other set by about -0.4 mV per volt read, which the nonlinearity figure carries.
+channels on one bus must start at least 37 cycles (370 ns) apart, which leaves one cycle
+between one channel's park and the next channel's follower joining the bus. The benches put
+each slot 1.2 us after the IRST rise of the frame that acquires on the other set.
+
+Each held sample cap couples to its bus line (5.3 fF for a B cap, 8.0 fF for an A cap,
+extracted), so a cap's read moves by that share of the line's swing between the cap's sample
+and its read. The park leaves the lines at VPRE after every slot. No slot may therefore be
+active at an SBEF or SAFT fall, so that every sample is taken with both lines at VPRE. The
+coupling then adds a fixed gain, about 0.05 % on B and 0.08 % on A from the extracted
+capacitances over the 10.15 pF of a cap with its wiring, which the two-point calibration removes.
+No level of the other set or of another channel reaches the sample.
+The memory and settle benches drive the core's switches from their own sources, without the
+park, so the bus starts each of their slots at the previous channel's level.
 
 The bus lines through a previous channel's slot and the slot that follows are shown below,
 from the settle bench at typical. The lower plot gives each line's distance from the final

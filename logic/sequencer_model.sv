@@ -37,11 +37,14 @@ module sequencer_model
     localparam int SLOT           = RELEASE + PRECHARGE + BREAK + CONNECT;
 
     // Slot offsets after the bus is released. The follower inputs go back to VPRE one cycle
-    // after the capacitors leave the bus, the read set may acquire one cycle after that, and an
-    // RD_EN rise is taken again one cycle later still.
+    // after the capacitors leave the bus, and one cycle later the followers park the bus at
+    // VPRE. The read set may acquire once the park ends, and an RD_EN rise is taken again one
+    // cycle later still.
     localparam int VPRE_RETURN    = SLOT + 1;
-    localparam int READ_HOLD_LAST = SLOT + 1;
-    localparam int LOCKOUT_LAST   = SLOT + 2;
+    localparam int PARK_START     = VPRE_RETURN + 1;
+    localparam int PARK           = 10;
+    localparam int READ_HOLD_LAST = PARK_START + PARK;
+    localparam int LOCKOUT_LAST   = READ_HOLD_LAST + 1;
 
     localparam int RESET_HOLD     = 30;
 
@@ -128,6 +131,8 @@ module sequencer_model
                 result[CAP_BUS_A] = !slot_read_b;
                 result[CAP_BUS_B] =  slot_read_b;
             end
+            if (slot_offset >= PARK_START && slot_offset < PARK_START + PARK)
+                result[FOL_BUS] = 1'b1;
         end
 
         // test plate, off VREF one cycle before it meets VTEST, and back

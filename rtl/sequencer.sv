@@ -40,7 +40,9 @@ module sequencer (
     localparam int CONNECT_FIRST   = 19;
     localparam int CONNECT_LAST    = 24;
     localparam int RELEASE_LAST    = 25;
-    localparam int SLOT_LAST       = 26;
+    localparam int PARK_FIRST      = 27;
+    localparam int PARK_LAST       = 36;
+    localparam int SLOT_LAST       = 37;
 
     // Integrator reset is held this long after the filter bypass opens
     localparam int RESET_HOLD      = 30;
@@ -169,7 +171,7 @@ module sequencer (
     // ------------------------------------------------------------------------
 
     logic       slot_active;
-    logic [4:0] slot_count;
+    logic [5:0] slot_count;
     logic       read_b;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -184,14 +186,15 @@ module sequencer (
                 read_b      <= irst_rise ? ~ab_sel_q : ~acquire_b;
             end
         end else begin
-            slot_count <= slot_count + 5'd1;
+            slot_count <= slot_count + 6'd1;
             if (slot_count == SLOT_LAST) slot_active <= 1'b0;
         end
 
-    logic precharge, connect, release_hold, read_a_slot, read_b_slot;
+    logic precharge, connect, park, release_hold, read_a_slot, read_b_slot;
 
     assign precharge    = slot_active && slot_count >= PRECHARGE_FIRST && slot_count <= PRECHARGE_LAST;
     assign connect      = slot_active && slot_count >= CONNECT_FIRST   && slot_count <= CONNECT_LAST;
+    assign park         = slot_active && slot_count >= PARK_FIRST      && slot_count <= PARK_LAST;
     assign release_hold = slot_active && slot_count <= RELEASE_LAST;
     assign read_a_slot  = slot_active && !read_b;
     assign read_b_slot  = slot_active &&  read_b;
@@ -200,6 +203,9 @@ module sequencer (
     // Registered outputs
     // ------------------------------------------------------------------------
 
+    // After the read the followers, back on VPRE, park both bus lines there. A held cap
+    // couples to its bus line, so the line's level when a set takes its samples would
+    // otherwise carry the last read of the other set into them.
     // A set on the bus keeps its acquisition switches open for the whole slot,
     // which gives one idle cycle on each side of its readout switches.
     // A set also waits for the other set's switches to open, since an IRST that
@@ -251,7 +257,7 @@ module sequencer (
             fol_reset_n <= release_hold;
             fol_sel_a   <= precharge && !read_b;
             fol_sel_b   <= precharge &&  read_b;
-            fol_bus     <= precharge;
+            fol_bus     <= precharge || park;
             cap_bus_a   <= connect && !read_b;
             cap_bus_b   <= connect &&  read_b;
 
