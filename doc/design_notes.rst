@@ -400,7 +400,235 @@ the switches and the bus. The bow fits at each corner, so the switches carry no 
      - -0.25 to 2.28 mV
      - 0.029 %
 
-5. CPU of CI
+5. Couplings between the sample sets
+====================================
+
+5.1 Sample-cap array
+--------------------
+
+The sixteen 2.5 pF units are placed as in the following table (row 0 on top), with the channels
+between columns 0 and 1 and between columns 2 and 3. Each net has one unit in each quadrant,
+point-symmetric about the centre. Set A fills the outer columns and set B the inner ones, so every
+3.6 um gap lies between units of one set. A ring of 12 um cap_cmim strips with grounded top plates
+surrounds the array at the units' own spacing, so every unit meets MIM on three sides and a
+channel on the fourth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Row
+     - Column 0
+     - Column 1
+     - Column 2
+     - Column 3
+   * - 0
+     - A-before
+     - B-before
+     - B-before
+     - A-before
+   * - 1
+     - A-after
+     - B-after
+     - B-after
+     - A-after
+   * - 2
+     - A-after
+     - B-after
+     - B-after
+     - A-after
+   * - 3
+     - A-before
+     - B-before
+     - B-before
+     - A-before
+
+In each channel the tracks of a set lie on the side of that set's column, so no top-plate tab
+passes under a track of the other set. Every channel track runs through the whole distribution
+and every half's spine up to its last line, so each net crosses every distribution line, and all
+four tracks have one length. Each follower's half joins the before caps of both sets (or both
+after caps), which couples A-before to B-before and A-after to B-after in the half. The
+distribution lines are therefore ordered A-before, B-after, B-before, A-after, and the shields
+between A-before and B-after and between B-before and A-after are left open over 60 um midway
+between the channels and 30 um at each end. These gaps add the same coupling to the other two
+pairs.
+
+The ``coupling`` bench of the core's configuration (``bench/set_coupling.sp``) holds one set with
+the followers in reset, and drives one cap of the other set from 0.8 to 2.47 V through its
+acquisition switch, as at an IRST rise after a full-scale frame. Five copies of the extracted core
+run together, one for each stepped cap and one unstepped, whose change is the droop that the
+others subtract. The figure is the held set's CDS change of largest size in ppm of the swing, and
+the project's row allows at most 50 ppm at every corner. The cross couplings of the extracted
+core and the bench's figures are given in the following table. The first column is the array of
+commit 4c6ca09, the second the set columns with the tracks on their sides and no shield gaps, and
+the third the layout of this branch. The first array fails the row at every corner, which shows
+that the row can fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Commit 4c6ca09
+     - Set columns
+     - This branch
+   * - A-before to B-before (fF)
+     - 3.39
+     - 3.13
+     - 3.13
+   * - A-before to B-after (fF)
+     - 8.05
+     - 0.78
+     - 3.85
+   * - A-after to B-before (fF)
+     - 8.05
+     - 0.80
+     - 3.87
+   * - A-after to B-after (fF)
+     - 3.77
+     - 3.15
+     - 3.15
+   * - B held, A-after stepped, typical (ppm)
+     - -346.4
+     - 301.6
+     - 1.9
+   * - B held, A-before stepped, typical (ppm)
+     - 383.8
+     - -300.6
+     - -0.6
+   * - Worst, typical (ppm)
+     - 383.8
+     - 303.0
+     - 3.53
+   * - Worst, slow_cold (ppm)
+     - 349.4
+     - not run
+     - 3.49
+   * - Worst, fast_hot (ppm)
+     - 435.4
+     - not run
+     - 11.31
+
+The gaps were first 60 um long midway alone, which left 153 ppm at typical. With the ends added
+the direct couplings of the two kinds differ by 0.72 fF, and the bench's figure is near zero. The
+difference is taken up by indirect paths, such as A-after through the after follower's nodes to
+B-after, that are of the same kind as the half's own. The gap lengths were therefore set on the
+bench's figure rather than on the extracted capacitances. DRC, LVS and the memory row on the new
+array pass (``signoff run signoff/core.toml`` on this branch at 75e3e83), and the memory row's
+worst is -0.107 mV at fast_hot.
+
+5.2 A read and the other set's acquisition
+------------------------------------------
+
+A held sample cap couples to its own bus line through the wiring of its bus switch, 5.3 fF for a
+B cap and 8.0 fF for an A cap (extracted). The cap keeps its charge from its sample to its read,
+so its read moves by 5.3 fF / 10.15 pF of the line's swing in between. The slot that reads A
+leaves BUSP at A's after level, and the B after cap takes its sample at SAFT fall while BUSP is
+still there. B's own read then moves BUSP to B's level, and the B read moved by -0.51 mV for each
+volt that A had read. Each slot now ends with a park (datasheet, section 2.3): the followers,
+back on VPRE, drive both lines to VPRE for 10 cycles, so every sample is taken with both lines at
+VPRE, and the coupling leaves a fixed gain that the calibration removes.
+
+The ``read_coupling`` bench of the channel (``bench/read_coupling.sp``) runs two channels from one
+replayed record (``bench/coupling_schedule.sv``) at 133 fF and BW 0, with the datasheet's 9.4 us
+before-sample wait. Set A of one channel takes 0.22 pC in frame 0 and that of the other none. Both
+then acquire a zero-charge frame on B while A is read, and frame 2 reads B. A bench drive sets
+both buses to 0.8 V before the B read, in place of another channel's slot. The figure is the
+difference of the two B reads, and the project's row allows 0.12 mV either way at every corner.
+The runs that found the path are given in the following table, at typical, each from this
+branch's bench or from a copy of its run folder with the one change named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - Run
+     - A read (V)
+     - Shift (mV)
+   * - Periodic frames (2.9 us before wait, meant for 2 pF), array of commit 4c6ca09, 0.19 pC
+     - 1.329
+     - -0.211
+   * - As above, B-after's couplings to the after follower, BUSP and the follower's output cut
+     - 1.330
+     - +0.554
+   * - Datasheet wait in frame 1, this array, 0.2 pC
+     - 1.398
+     - -0.706
+   * - As above, the 5.33 fF from BUSP to B-after cut
+     - 1.399
+     - -0.002
+   * - As above, no cut, the slot 2.4 us after IRST rise (1.07 us after the reset release)
+     - 1.397
+     - -0.705
+   * - Datasheet wait, sequencer with the park, 0.2 pC
+     - 1.395
+     - -0.002
+
+The first row used the periodic frames of the chain bench at code 1, whose 2.9 us wait leaves
+the reset transient unsettled at 133 fF, and its figure moved with every change. At the
+datasheet's wait the shift is -0.50 mV per volt read, close to the 0.52 mV per volt of the 5.3 fF
+alone, and it vanishes when that one capacitance is cut. A slot moved clear of the integrator's reset release
+leaves it as it was, so the release plays no part. The figures of the final bench (0.22 pC) with
+the sequencer of commit 4c6ca09, which has no park, and with the park are given in the following
+table. The first is the broken case, which fails the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Corner
+     - A read (V)
+     - Shift (mV)
+   * - Sequencer of commit 4c6ca09
+     - typical
+     - 1.535
+     - -0.777
+   * - With the park
+     - typical
+     - 1.535
+     - -0.0035
+   * - With the park
+     - slow_cold
+     - 1.362
+     - -0.0045
+   * - With the park
+     - fast_hot
+     - 1.739
+     - +0.0064
+
+The park lengthens the slot from 27 to 38 cycles, and the slots of successive channels on one bus
+must now start 370 ns apart. After the change the sequencer's bench agrees with its model in
+logic/ on every case, and the flow routes the sequencer with 6.669 ns of setup slack, 0.106 ns of
+hold slack and no violation (``signoff sim signoff/channel.toml logic flow`` on this branch at
+db7084f).
+
+5.3 Cost
+--------
+
+The user time of each run of the two benches is given in the following table. The ``coupling``
+figures are of ngspice alone on the run folders of ``signoff run signoff/core.toml``, and the
+``read_coupling`` figures are of ``signoff sim`` at one corner, each run sharing the machine with
+one other simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench
+     - typical (s)
+     - slow_cold (s)
+     - fast_hot (s)
+   * - coupling (core)
+     - 11.5
+     - 12.1
+     - 13.6
+   * - read_coupling (channel)
+     - 157.8
+     - 147.5
+     - 148.6
+
+6. CPU of CI
 ============
 
 The sign-off's time in the first landing's clean-clone CI, in the clean-clone CI of commit 054a846
@@ -482,7 +710,7 @@ In the CI of commit 99f0f00 the longest single run took 454 s of analysis time (
 slow_cold), and the whole of CI 612 s of wall time. Alone on the machine, the three ripple runs
 at typical took 200, 163 and 263 s.
 
-6. Model
+7. Model
 ========
 
 The failures below were met while building the model and its command bench, at typical.

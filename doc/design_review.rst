@@ -243,4 +243,4 @@ the typical corner unless a corner is named.
      - The CI log prints each ngspice run's analysis time (elapsed) and their sum, and the CPU
        time of all that ``make check`` ran. The clean-clone run of commit 99f0f00 took 70.7 CPU
        minutes and 612 s of wall time, with the model, the logic bench and flow and the four
-       planted faults in, and no run over 454 s (design notes, section 5).
+       planted faults in, and no run over 454 s (design notes, section 6).
