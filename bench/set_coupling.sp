@@ -27,10 +27,9 @@ vhigh     HIGH 0 {vdd}
 * rise after a full-scale frame.
 .param hi={dvdd} edge=1n
 vtrack    TRACK_S 0 PWL(0 {hi} 100n {hi} {100n+edge} 0)
-vhold     HOLD_S  0 0
+vkeep     KEEP_S  0 {hi}
 xtrack    AVDD TRACK_S TRACK TRACKB core_control
-xkeep     AVDD 1 KEEP KEEPB core_control
-vkeep     1 0 {hi}
+xkeep     AVDD KEEP_S  KEEP  KEEPB  core_control
 
 vfilt_fixed FILT_FIXED 0 0.8
 vfilt_step  FILT_STEP  0 PWL(0 0.8 300n 0.8 350n 2.47)
