@@ -14,8 +14,10 @@
 * Frame timing
 * ----------------------------------------------------------------------------
 
-.param t0=0.5u tf=8.5u
-.param t_sbef=3u t_saft=3.1u t_read=1.2u t_charge=3.6u t_cds=5u
+* The times of periodic_schedule.sv, which the chain bench replays: IRST rises every 9.4 us,
+* SBEF falls 3.9 us after it, SAFT rises 0.1 us later and the pixel charge comes 0.5 us after that.
+.param t0=0.5u tf=9.4u
+.param t_sbef=3.9u t_saft=4.0u t_read=1.2u t_charge=4.5u t_cds=5u
 .param cf_code=15 bw_code=0 test_code=0 vtest_step=0
 
 * ----------------------------------------------------------------------------
@@ -32,7 +34,7 @@ vpixel PIXEL 0 PWL(0 0
 .control
 set num_threads=1
 save v(busp) v(busn) v(xdut.cap_bus_a) v(xdut.cap_bus_b) i(vref_pin)
-tran 1n 19.2u
+tran 1n 21.3u
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------
