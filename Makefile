@@ -136,7 +136,7 @@ crossings: netlist rtl layout
 # Outside CI. The two benches print the same figures, whose difference shows how closely the
 # replayed sequencer record stands in for the co-simulation.
 replay-check: netlist rtl layout
-	@echo "replay-check: chain replayed and co-simulated at typical, about 6 CPU minutes on 2 cores"
+	@echo "replay-check: chain replayed and co-simulated at typical, about 5 CPU minutes and 4 minutes on 2 cores"
 	signoff sim bench/replay_check.toml chain chain_cosim --corner typical -j 2
 
 # Outside CI. It rewrites the datasheet's plots in doc/, and their tables in build/datasheet/.

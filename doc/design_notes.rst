@@ -280,8 +280,10 @@ sources, each edge 1 ns after its clock edge and 1 ns long as through the bridge
 the frame times that the deck reads. ``make replay-check`` runs the
 chain frames both ways, replayed (``chain``, 10 ns step limit) and with the sequencer
 co-simulated (``chain_cosim``, 1 ns), as the check that the record stands in for the sequencer.
-On the present two frames at typical the co-simulated reads were 0.498676 V on A and 0.498552 V
-on B, and the replayed reads 4 uV lower on each set.
+The co-simulated frames follow the same periodic schedule as the replayed ones (9.4 us period,
+before sample 3.9 us after IRST rises). At typical, in ``make replay-check`` at commit 0b6b78e,
+the co-simulated reads were 0.4986922 V on A and 0.4986436 V on B, and the replayed reads 2.1 uV and
+3.9 uV lower.
 
 An earlier comparison ran the eight frames that chain then had, both at a 1 ns step limit. At
 typical the reads agreed as below.

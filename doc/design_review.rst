@@ -238,8 +238,8 @@ the typical corner unless a corner is named.
    * - R19
      - CI took 196 CPU minutes.
      - Replayed sequencer outputs in every channel bench (the co-simulated chain frames agree
-       within 4 uV in ``make replay-check``), two frames in chain, the pedestal on the readout
-       core, a leaner level shifter, 10 ns step limits where no figure needs 1 ns, the ripple
+       within 4 uV in ``make replay-check`` at commit 0b6b78e), two frames in chain, the
+       pedestal on the readout core, a leaner level shifter, 10 ns step limits where no figure needs 1 ns, the ripple
        squares only inside their windows, one ripple run per supply side by side, KLU in every
        transient bench.
      - The CI log prints each ngspice run's analysis time (elapsed) and their sum, and the CPU
