@@ -2,7 +2,7 @@
 * memory_pairs.inc  supplies, four readout pairs and the memory reads
 * ----------------------------------------------------------------------------
 
-* Shared by the channel's memory bench and the drawn core's, which differ only in pair_drive.
+* Shared by the channel's memory bench and the drawn core's.
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -1,13 +1,16 @@
 * ----------------------------------------------------------------------------
-* pedestal.sp  readout core, empty frames on A and B
+* pedestal.sp  integrator, filter and readout core, empty frames on A and B
 * ----------------------------------------------------------------------------
 
+.include ../netlist/charge_integrator.spice
 .include ../netlist/readout_core.spice
 .include control.inc
 
-* Both sets acquire the reset level together and are then read in turn. The integrator is
-* common to both sets, so a bench source through the filter stands in for it, and every
-* difference of the two reads arises in the core, its shifters and its switches.
+* Both sets acquire the same empty frame together and are then read in turn. The integrator at
+* the 2 pF setting and the filter drive the sample caps from their schematics, so every switch
+* injects into the source resistance that it meets in the channel. The integrator is common to
+* both sets, so every difference of the two reads arises in the core, its shifters and its
+* switches.
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -22,22 +25,27 @@ rdvdd     DVDD_SRC DVDD_DEC 0.5
 cdvdd     DVDD_DEC 0 100n
 rpin_dvdd DVDD_DEC DVDD 0.5
 
+vvref     VREF_SRC 0 0.8
+rvref     VREF_SRC VREF 500
+cvref     VREF 0 100n
 vvpre     VPRE_SRC 0 0.8
 rvpre     VPRE_SRC VPRE 500
 cvpre     VPRE 0 100n
 
 xbias AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
-xload_int IB_INT IB_INT AVDD AVDD sg13_hv_pmos w=10u l=2u
-xload_cas IB_CAS IB_CAS AVDD AVDD sg13_hv_pmos w=10u l=2u
 
 * ----------------------------------------------------------------------------
-* Integrator output and filter at BW = 0
+* Data line, integrator at 2 pF and filter at BW = 0
 * ----------------------------------------------------------------------------
 
-vreset    RESET_LEVEL 0 0.8
-rsource   RESET_LEVEL INT_OUT 100
 vhigh     HIGH 0 {vdd}
 vlow      LOW  0 0
+cline     LINE 0 30p
+rline     LINE IN 1k
+
+* Code 15 with the test plate on VREF
+xintegrator AVDD 0 IN INT_OUT VREF VREF IB_INT IB_CAS INT_RST INT_RSTB
++ HIGH HIGH HIGH HIGH LOW LOW LOW LOW LOW HIGH HIGH LOW charge_integrator
 xfilter INT_OUT FILT HIGH HIGH HIGH LOW LOW LOW FILT_RST FILT_RSTB AVDD 0 bandwidth_filter
 
 * ----------------------------------------------------------------------------
@@ -53,14 +61,18 @@ cbusp_adc  BUSP 0 2p
 * Frame and slots
 * ----------------------------------------------------------------------------
 
-* Sequencer timing on a 10 ns clock: reset to 300 ns, before caps track to 800 ns, after caps
-* track from 900 to 1400 ns, then a 25-cycle slot for A at 1.5 us and for B at 1.8 us.
-.param edge=1n hi={dvdd} ta=1.5u tb=1.8u
-vfrst_n   FILT_RST_N_S 0 PWL(0 0 300n 0 {300n+edge} {hi})
-vacq_abef ACQ_A_BEF_S  0 PWL(0 {hi} 800n {hi} {800n+edge} 0)
-vacq_bbef ACQ_B_BEF_S  0 PWL(0 {hi} 800n {hi} {800n+edge} 0)
-vacq_aaft ACQ_A_AFT_S  0 PWL(0 {hi} 300n {hi} {300n+edge} 0 900n 0 {900n+edge} {hi} 1400n {hi} {1400n+edge} 0)
-vacq_baft ACQ_B_AFT_S  0 PWL(0 {hi} 300n {hi} {300n+edge} 0 900n 0 {900n+edge} {hi} 1400n {hi} {1400n+edge} 0)
+* Sequencer timing on a 10 ns clock. The filter bypass opens at 300 ns and the integrator
+* reset 300 ns later, as the sequencer holds it. The before caps track to 1.6 us and the after
+* caps from 1.7 to 2.2 us, then a 25-cycle slot reads A at 2.3 us and B at 2.6 us. Both sets
+* sample at the same instants, so the integrator's settling tail after the release is common
+* to both and leaves their difference.
+.param edge=1n hi={dvdd} tf=300n ti=600n tbef=1.6u taft=1.7u tend=2.2u ta=2.3u tb=2.6u
+vfrst_n   FILT_RST_N_S 0 PWL(0 0 {tf} 0 {tf+edge} {hi})
+virst_n   INT_RST_N_S  0 PWL(0 0 {ti} 0 {ti+edge} {hi})
+vacq_abef ACQ_A_BEF_S  0 PWL(0 {hi} {tbef} {hi} {tbef+edge} 0)
+vacq_bbef ACQ_B_BEF_S  0 PWL(0 {hi} {tbef} {hi} {tbef+edge} 0)
+vacq_aaft ACQ_A_AFT_S  0 PWL(0 {hi} {tf} {hi} {tf+edge} 0 {taft} 0 {taft+edge} {hi} {tend} {hi} {tend+edge} 0)
+vacq_baft ACQ_B_AFT_S  0 PWL(0 {hi} {tf} {hi} {tf+edge} 0 {taft} 0 {taft+edge} {hi} {tend} {hi} {tend+edge} 0)
 vfol_rst  FOL_RST_N_S  0 PWL(0 0 {ta} 0 {ta+edge} {hi} {ta+260n} {hi} {ta+260n+edge} 0
 +                                {tb} 0 {tb+edge} {hi} {tb+260n} {hi} {tb+260n+edge} 0)
 vfol_sel_a FOL_SEL_A_S 0 PWL(0 0 {ta+10n} 0 {ta+10n+edge} {hi} {ta+180n} {hi} {ta+180n+edge} 0)
@@ -70,6 +82,7 @@ vfol_bus  FOL_BUS_S    0 PWL(0 0 {ta+10n} 0 {ta+10n+edge} {hi} {ta+180n} {hi} {t
 vcap_bus_a CAP_BUS_A_S 0 PWL(0 0 {ta+190n} 0 {ta+190n+edge} {hi} {ta+250n} {hi} {ta+250n+edge} 0)
 vcap_bus_b CAP_BUS_B_S 0 PWL(0 0 {tb+190n} 0 {tb+190n+edge} {hi} {tb+250n} {hi} {tb+250n+edge} 0)
 
+xcint_rst   DVDD AVDD INT_RST_N_S  INT_RSTB   INT_RST    control
 xcfilt_rst  DVDD AVDD FILT_RST_N_S FILT_RSTB  FILT_RST   control
 xcacq_abef  DVDD AVDD ACQ_A_BEF_S  ACQ_A_BEF  ACQ_A_BEFB control
 xcacq_aaft  DVDD AVDD ACQ_A_AFT_S  ACQ_A_AFT  ACQ_A_AFTB control
@@ -97,7 +110,7 @@ xcore AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
 .control
 set num_threads=1
 save v(busp) v(busn) v(cap_bus_a) v(cap_bus_b)
-tran 1n 2.1u
+tran 1n 2.9u
 let cds = v(busp) - v(busn)
 
 * ----------------------------------------------------------------------------
