@@ -25,6 +25,7 @@ FIGURE = re.compile(r"^(opening_shift_mv|shift_mv) = (\S+)  \((.*)\)\s*$")
 SELECT = re.compile(r"^\.param rippled=1$", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
+CONTROL = re.compile(r"^\.control\s*$", re.I | re.M)
 SHIFTS = 4
 
 
@@ -41,7 +42,8 @@ def run_deck(deck_text, deck_folder, header, netlist, supply):
 
     An include whose every subcircuit the sign-off's netlist holds is dropped, since the netlist
     carries that cell as it is simulated (the drawn core extracted). Other includes get absolute
-    paths, since the run starts in a folder of its own."""
+    paths, since the run starts in a folder of its own. The header goes just before the .control
+    section, after every .param line of the deck and its includes."""
     found = SELECT.findall(deck_text)
     if len(found) != 1:
         raise RippleError(f"{DECK}: no single '.param rippled=1' line to select the supply")
@@ -60,7 +62,14 @@ def run_deck(deck_text, deck_folder, header, netlist, supply):
 
     text = INCLUDE.sub(include, text)
     title, _, body = text.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+    # ngspice keeps a parameter's last definition, so the header's --at lines must follow the
+    # deck's own and the record's .param lines to take effect.
+    control = CONTROL.search(body)
+    if not control:
+        raise RippleError(f"{DECK}: no .control line to place the header before")
+    body = f"{body[:control.start()]}.include {header}\n{body[control.start():]}"
+    return f"{title}\n.include {netlist}\n{body}"
 
 
 def figures(log_text, supply):

@@ -2,6 +2,9 @@
 # test_ripple_bench.py  decks and figures of the ripple runs
 # ----------------------------------------------------------------------------
 
+import shutil
+import subprocess
+
 import pytest
 
 from measure import ripple_bench as ripple
@@ -30,7 +33,7 @@ def parts(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt CORE a b\nc1 a b 1f\n.ends CORE\n")
     deck = ("* ripple deck\n.include ../core.spice\n.include ../chip.spice\n.include hold.inc\n"
-            ".param rippled=1\n.end\n")
+            ".param rippled=1\n.control\nrun\n.endc\n.end\n")
     return deck, deck_folder, netlist
 
 
@@ -38,7 +41,9 @@ def test_deck_selects_supply_and_drops_netlist_cells(parts, tmp_path):
     deck, deck_folder, netlist = parts
     text = ripple.run_deck(deck, deck_folder, "/h/header.spice", str(netlist), "VSS")
     lines = text.splitlines()
-    assert lines[:3] == ["* ripple deck", ".include /h/header.spice", f".include {netlist}"]
+    assert lines[:2] == ["* ripple deck", f".include {netlist}"]
+    assert lines.index(".include /h/header.spice") == lines.index(".control") - 1
+    assert lines.index(".include /h/header.spice") > lines.index(".param rippled=3")
     assert ".param rippled=3" in lines
     assert ".param rippled=1" not in lines
     assert f".include {(tmp_path / 'core.spice').resolve()}" not in lines
@@ -50,6 +55,33 @@ def test_deck_without_selector_fails(parts):
     deck, deck_folder, netlist = parts
     with pytest.raises(ripple.RippleError, match="rippled"):
         ripple.run_deck(deck.replace(".param rippled=1\n", ""), deck_folder, "h", str(netlist), "AVDD")
+
+
+def test_deck_without_control_fails(parts):
+    deck, deck_folder, netlist = parts
+    with pytest.raises(ripple.RippleError, match="control"):
+        ripple.run_deck(deck.replace(".control\nrun\n.endc\n", ""), deck_folder, "h", str(netlist), "AVDD")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
+def test_header_parameter_overrides_deck_and_include(tmp_path):
+    # A parameter of the header (an --at setting) must win over the deck's and its include's
+    # definitions, also where another parameter's expression uses it.
+    deck_folder = tmp_path / "bench"
+    deck_folder.mkdir()
+    (deck_folder / "record.inc").write_text(".param delay=2n\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param delay=7n\n")
+    deck = ("* order test\n.param rippled=1\n.param delay=0\n.include record.inc\n"
+            ".param open={100n+delay}\nvopen n 0 {open}\nr n 0 1k\n"
+            ".control\nop\nlet opened = v(n) * 1e9\necho \"opened = $&opened\"\n.endc\n.end\n")
+    (tmp_path / "run.sp").write_text(ripple.run_deck(deck, deck_folder, str(header), str(netlist), "VSS"))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    opened = [line for line in result.stdout.splitlines() if line.startswith("opened = ")]
+    assert opened and float(opened[0].split()[-1]) == pytest.approx(107)
 
 
 def test_deck_with_missing_include_fails(parts):
