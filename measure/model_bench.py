@@ -13,7 +13,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from measure.figures import MeasureError, column, read_table
+from measure.figures import MeasureError, column, noise_figures, read_table
 from measure import model_decks as decks
 from measure import ngspice_log
 from model import equations, parameters as parameter_file
@@ -38,10 +38,17 @@ NOISE_INTERVAL  = 20e-6
 RIPPLE_PEAK     = 0.01
 NOISE_FIT_BAND  = (100.0, 3e6)
 LEVEL_TOLERANCE = 0.01
+NOISE_REFERENCE = 1e3
+READOUT_F       = 15e-12
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
 VALUE_LINE = re.compile(r"^(block|frame) (\w+) (\S+) = (.*)$")
+INCLUDE    = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+SUBCKT     = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
+CONTROL    = re.compile(r"^\.control\s*$", re.I | re.M)
+OPTION     = re.compile(r"^\.options?\s.*$", re.I | re.M)
+NONLINEARITY_LINE = re.compile(r"^nonlinearity_pct = (\S+)\s*$", re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -132,6 +139,53 @@ def driven_channel(folder):
     return output
 
 
+def bench_deck(path, header, netlist):
+    """A bench deck of the project on the corner's header and netlist, for a run of its own.
+
+    An include whose every subcircuit the netlist holds is dropped, since the netlist carries
+    that cell as it is simulated, and the others get absolute paths. The header goes just before
+    the .control section, after the deck's own .param lines, so that --at settings take effect."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such bench deck")
+    given = {name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text(errors="replace"))}
+
+    def include(match):
+        included = (path.parent / match.group(1)).resolve()
+        if not included.is_file():
+            raise ModelError(f"{path}: included file {included} does not exist")
+        held = {name.lower() for name in SUBCKT.findall(included.read_text(errors="replace"))}
+        if held and held <= given:
+            return f"* {match.group(1)} comes from the sign-off netlist"
+        return f".include {included}"
+
+    title, _, body = INCLUDE.sub(include, path.read_text()).partition("\n")
+    control = CONTROL.search(body)
+    if not control:
+        raise ModelError(f"{path}: no .control section")
+    # The deck's own options follow the header's again, since ngspice keeps the last.
+    options = "".join(f"{line}\n" for line in OPTION.findall(body))
+    body = f"{body[:control.start()]}.include {header}\n{options}{body[control.start():]}"
+    return f"{title}\n.include {netlist}\n{body}"
+
+
+def linearity_figure(path):
+    """The nonlinearity that the linearity bench printed, from its log or from the post's output."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no linearity bench output")
+    found = NONLINEARITY_LINE.findall(path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise ModelError(f"{path}: expected one 'nonlinearity_pct = ' line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ModelError(f"{path}: nonlinearity_pct is '{found[0]}', not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise ModelError(f"{path}: nonlinearity_pct = {found[0]} is no nonlinearity")
+    return value
+
+
 # ----------------------------------------------------------------------------
 # Parameter fit
 # ----------------------------------------------------------------------------
@@ -173,6 +227,7 @@ def extract(block, noise_path, corner, temperature, supply):
     white, noise_corner, noise_slope = fit_noise(noise_path)
     ripple_labels = [f"{frequency:g}" for frequency in decks.RIPPLE_FREQUENCIES]
     residue_labels = [f"{level:g}" for level in decks.RESIDUE_LEVELS]
+    injection_labels = [f"{level:g}" for level in decks.INJECTION_LEVELS]
     one = lambda name, label: table(block, name, [label], "block run")[0]
     return {
         "corner":                 corner,
@@ -197,6 +252,8 @@ def extract(block, noise_path, corner, temperature, supply):
         "bus_core_f":             one("bus_core_f", f"{decks.CAP_LEVEL:g}"),
         "filter_0_ohm":           one("filter_ohm", "0"),
         "filter_3_ohm":           one("filter_ohm", "3"),
+        "injection_level_v":      [float(level) for level in decks.INJECTION_LEVELS],
+        "injection_step_v":       table(block, "injection_step_v", injection_labels, "injection run"),
         "residue_target_v":       [float(level) for level in decks.RESIDUE_LEVELS],
         "residue_difference_v":   [1e-6 * value for value in table(block, "residue_difference_uv", residue_labels, "residue run")],
         "ripple_frequency_hz":    [float(frequency) for frequency in decks.RIPPLE_FREQUENCIES],
@@ -221,6 +278,8 @@ def chain_channel(parameters):
         "follower_level_v":      parameters["follower_level_v"],
         "follower_input_f":      parameters["follower_input_f"],
         "follower_offset_v":     parameters["follower_offset_v"],
+        "injection_level_v":     parameters["injection_level_v"],
+        "injection_step_v":      parameters["injection_step_v"],
         "sample_f":              parameters["sample_f"],
         "bus_f":                 BUS_LOAD_F + parameters["bus_core_f"],
     }
@@ -286,6 +345,14 @@ def agreement(model, transistors):
     return 100 * (model - transistors) / transistors
 
 
+def departure(output, charge, feedback):
+    """Departure of a CDS output from Q / Cf, in percent of Q / Cf."""
+    if charge <= 0 or feedback <= 0:
+        raise ModelError("the departure from Q / Cf needs a positive charge and Cf")
+    ideal = charge / feedback
+    return 100 * (output - ideal) / ideal
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -305,7 +372,7 @@ def settings():
     return found
 
 
-def run(blocks_only=False):
+def run(blocks_only=False, linearity=None):
     given = settings()
     folder = pathlib.Path(given["SIGNOFF_DIR"])
     header, netlist = given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"]
@@ -321,6 +388,7 @@ def run(blocks_only=False):
         "passive":   decks.passive_deck(header, netlist),
         "path":      decks.path_deck(header, netlist, integrator),
         "residue":   decks.residue_deck(header, netlist, ROOT / "bench" / "control.inc"),
+        "injection": decks.injection_deck(header, netlist, ROOT / "bench" / "control.inc"),
     }
     block = {}
     for name, text in runs.items():
@@ -338,6 +406,29 @@ def run(blocks_only=False):
     parameters = parameter_file.load(path)
     figures = model_figures(parameters)
 
+    # The linearity bench is no part of this run. Its figure is printed beside the model's where
+    # its output is given, outside CI.
+    for index, (name, value, note) in enumerate(figures):
+        if name == "model_nonlinearity_pct":
+            beside = (f"linearity bench {linearity_figure(linearity):.4g} % FS from {linearity}" if linearity
+                      else "no linearity bench output given")
+            figures[index] = (name, value, f"{note}; {beside}")
+
+    # transistor noise, the noise bench's own deck at this corner
+    if not blocks_only:
+        text = ngspice("noise_bench", bench_deck(ROOT / "bench" / "noise.sp", header, netlist), folder)
+        cpu["noise_bench"] = cpu_seconds(text)
+        try:
+            bench_noise = noise_figures(folder / "noise_bench" / "noise.txt", NOISE_INTERVAL, NOISE_REFERENCE,
+                                        READOUT_F, given["SIGNOFF_TEMP"])["noise_e"]
+        except MeasureError as error:
+            raise ModelError(f"noise bench: {error}") from None
+        model_noise = dict((name, value) for name, value, _ in figures)["model_noise_e"]
+        figures[:0] = [
+            ("noise_against_bench_pct", agreement(model_noise, bench_noise),
+             f"model {model_noise:.1f} e against the noise bench's {bench_noise:.1f} e"),
+        ]
+
     # transistor frame
     if not blocks_only:
         record, driven = chain_record(folder), driven_channel(folder)
@@ -346,8 +437,14 @@ def run(blocks_only=False):
         cpu["frame"] = cpu_seconds(text)
         transistors = table(printed_values(text, "frame", "frame run"), "cds_out_v", ["1"], "frame run")[0]
         model = dict((name, value) for name, value, _ in figures)["model_cds_out_v"]
+        feedback = parameters["feedback_15_f"]
+        model_departure = departure(model, FRAME_CHARGE, feedback)
+        frame_departure = departure(transistors, FRAME_CHARGE, feedback)
         figures[:0] = [
             ("agreement_pct", agreement(model, transistors), f"model {model:.6f} V against transistors {transistors:.6f} V"),
+            ("departure_error_pct", model_departure - frame_departure,
+             f"model {model_departure:.4f} % against the frame's {frame_departure:.4f} % from Q / Cf, "
+             f"Cf {feedback * 1e12:.5g} pF"),
             ("transistor_cds_out_v", transistors, "whole channel with the extracted core, set A, one frame"),
         ]
     figures.append(("model_cpu_s", sum(cpu.values()), " + ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())))
@@ -356,10 +453,12 @@ def run(blocks_only=False):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="measure.model_bench")
-    parser.add_argument("--blocks-only", action="store_true", help="block runs and model figures, no transistor frame")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="block runs and model figures, no transistor frame or noise bench")
+    parser.add_argument("--linearity", help="log or post output of a linearity bench run at the same corner")
     options = parser.parse_args(arguments)
     try:
-        figures = run(options.blocks_only)
+        figures = run(options.blocks_only, options.linearity)
     except ModelError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

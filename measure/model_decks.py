@@ -13,6 +13,9 @@ CAP_LEVEL = 1.3
 # Output level of the summing-node and gm probes, that of the tracking noise figure
 PROBE_LEVEL = 0.8
 
+# Tracked levels of the injection run, every other level of the sweeps
+INJECTION_LEVELS = LEVELS[::2]
+
 # Bus steps of the residue run: each target read after a previous channel at either level
 RESIDUE_LEVELS = (0.8, 2.3)
 
@@ -363,6 +366,55 @@ def residue_deck(header, netlist, control_cell):
                     f"set difference_{tag(target)} = $&difference"]
         echoes.append(f'echo "block residue_difference_uv {target:g} = $difference_{tag(target)}"')
     return deck("model_residue.sp  follower precharge residue for the model",
+                [header, netlist, control_cell], body, control + echoes)
+
+
+# ----------------------------------------------------------------------------
+# Injection deck
+# ----------------------------------------------------------------------------
+
+INJECTION_CELLS = """
+* The A before cap tracks LEVEL through the filter at BW 0 and opens at 1 us through the
+* channel's own buffer and level shifter, as in the injection bench. The other caps track until
+* IDLE falls at 0.2 us.
+.subckt model_injection AVDD DVDD VPRE LEVEL OPEN IDLE
+xbefore   DVDD AVDD OPEN ACQ_BEF  ACQ_BEFB  control
+xidle     DVDD AVDD IDLE ACQ_IDLE ACQ_IDLEB control
+vhigh     HIGH 0 {vdd}
+vlow      LOW  0 0
+xbias     AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
+xload_int IB_INT IB_INT AVDD AVDD sg13_hv_pmos w=10u l=2u
+xload_cas IB_CAS IB_CAS AVDD AVDD sg13_hv_pmos w=10u l=2u
+xfilter   LEVEL FILT HIGH HIGH HIGH LOW LOW LOW LOW HIGH AVDD 0 bandwidth_filter
+xcore     AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
++ ACQ_BEF ACQ_BEFB ACQ_IDLE ACQ_IDLEB ACQ_IDLE ACQ_IDLEB ACQ_IDLE ACQ_IDLEB
++ HIGH LOW LOW HIGH LOW HIGH HIGH LOW LOW HIGH LOW HIGH readout_core
+cbusn     BUSN 0 5p
+cbusp     BUSP 0 5p
+.ends model_injection
+"""
+
+
+def injection_deck(header, netlist, control_cell):
+    """Step that the opening acquisition switch leaves on its 10 pF cap, against the tracked
+    level. The levels run on one instance, so that a mismatch sample gives one switch's curve."""
+    body = [INJECTION_CELLS, "vavdd AVDD 0 {vdd}", "vdvdd DVDD 0 {dvdd}", "vvpre VPRE 0 0.8",
+            f"vlevel LEVEL 0 DC {INJECTION_LEVELS[0]:g}",
+            "vopen OPEN 0 PWL(0 {dvdd} 1u {dvdd} 1.002u 0)",
+            "vidle IDLE 0 PWL(0 {dvdd} 0.2u {dvdd} 0.202u 0)",
+            "xinjection AVDD DVDD VPRE LEVEL OPEN IDLE model_injection"]
+    control, echoes = ["save v(xinjection.xcore.xbank_cap_a_bef)"], []
+    for level in INJECTION_LEVELS:
+        control += [
+            f"alter vlevel dc = {level:g}",
+            "tran 10n 1.5u",
+            "meas tran track find v(xinjection.xcore.xbank_cap_a_bef) at=0.99u",
+            "meas tran held find v(xinjection.xcore.xbank_cap_a_bef) at=1.5u",
+            "let step = held - track",
+            f"set step_{tag(level)} = $&step",
+        ]
+        echoes.append(f'echo "block injection_step_v {level:g} = $step_{tag(level)}"')
+    return deck("model_injection.sp  acquisition switch injection against level for the model",
                 [header, netlist, control_cell], body, control + echoes)
 
 

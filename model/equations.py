@@ -69,6 +69,16 @@ def integrator_step(charge, feedback, summing, levels, gain_db, start):
 # Readout
 # ----------------------------------------------------------------------------
 
+def injection_step(level, levels, steps):
+    """Step that the opening acquisition switch leaves on a cap tracking V, from its table.
+
+    The T-gate's halves conduct in turn over the range, so the step bends with level."""
+    if not levels[0] <= level <= levels[-1]:
+        raise ModelError(f"the tracked level {level:.4g} V is outside the injection table "
+                         f"({levels[0]:g} to {levels[-1]:g} V)")
+    return float(np.interp(level, levels, steps))
+
+
 def follower_charge(level, levels, input_capacitance, reset_level):
     """Charge drawn by the follower input from its reset level to V: Qin = integral of Cin(v) dv."""
     if level == reset_level:
@@ -112,8 +122,9 @@ def memory_error(residue_difference, share):
 # ----------------------------------------------------------------------------
 
 def cds_output(charge, channel, offsets=None):
-    """V(BUSP) - V(BUSN) for a charge Q, from the integrator step, the sharing of each sample with
-    its follower's input and the precharge offset left on each bus line.
+    """V(BUSP) - V(BUSN) for a charge Q, from the integrator step, the step that each opening
+    acquisition switch leaves on its cap, the sharing of each sample with its follower's input and
+    the precharge offset left on each bus line.
 
     offsets = (before, after) are functions of level that replace the channel's own follower offset,
     for mismatch draws."""
@@ -123,6 +134,7 @@ def cds_output(charge, channel, offsets=None):
     before_offset, after_offset = offsets or (None, None)
 
     def read(held, extra):
+        held += injection_step(held, channel["injection_level_v"], channel["injection_step_v"])
         shared = shared_level(held, channel["sample_f"], levels, capacitance, channel["precharge_reference_v"])
         offset = np.interp(shared, levels, channel["follower_offset_v"])
         if extra is not None:

@@ -11,7 +11,8 @@ from model.equations import ModelError
 
 # Parameters that a mismatch sample leaves alone: conditions and table axes
 FIXED = ("temperature_c", "supply_v", "reference_v", "precharge_reference_v",
-         "amplifier_level_v", "follower_level_v", "residue_target_v", "ripple_frequency_hz")
+         "amplifier_level_v", "follower_level_v", "injection_level_v", "residue_target_v",
+         "ripple_frequency_hz")
 
 
 # ----------------------------------------------------------------------------

@@ -32,6 +32,8 @@ TABLES = {
     "follower_level_v":          ("follower_level_v", (0.0, 5.0)),
     "follower_input_f":          ("follower_level_v", (0.0, 1e-11)),
     "follower_offset_v":         ("follower_level_v", (-0.5, 0.5)),
+    "injection_level_v":         ("injection_level_v", (0.0, 5.0)),
+    "injection_step_v":          ("injection_level_v", (-0.1, 0.1)),
     "residue_target_v":          ("residue_target_v", (0.0, 5.0)),
     "residue_difference_v":      ("residue_target_v", (-1.0, 1.0)),
     "ripple_frequency_hz":       ("ripple_frequency_hz", (1.0, 1e10)),

@@ -270,9 +270,11 @@ def write(path, commit, command, block_failures, noise, linearity):
     text += [f"{len(results) * charges.size} frames were read on {len(results)} drawn channels, each at {charges.size} "
              "charges from 0 to",
              "3 pC at 2 pF. The before and after reads of a channel pass two followers drawn",
-             "apart, and each frame carries the model's noise at BW 0 and a 5 us CDS interval. The",
-             "nonlinearity is the worst deviation from each channel's own line in % of its full scale,",
-             "and the bow is the same without noise. The results are given in the following table.", ""]
+             "apart, and each frame carries the model's noise at BW 0 and a 5 us CDS interval. Each",
+             "sample cap keeps the step that its acquisition switch leaves at its level, drawn from the",
+             "samples' injection decks. The nonlinearity is the worst deviation from each channel's own",
+             "line in % of its full scale, and the bow is the same without noise. The results are",
+             "given in the following table.", ""]
     text += table([
         ["Quantity", "Value", "Unit"],
         ["Frames", f"{len(results) * charges.size}", ""],

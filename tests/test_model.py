@@ -83,13 +83,14 @@ def test_memory_error():
     assert equations.memory_error(-0.0015, 1 / 3) == pytest.approx(-0.0005)
 
 
-def channel(offset=(0.0, 0.0)):
+def channel(offset=(0.0, 0.0), injection=(0.0, 0.0)):
     return {
         "reference_v": 0.8, "precharge_reference_v": 0.8,
         "feedback_f": 1e-12, "summing_f": 9e-12,
         "amplifier_level_v": FLAT[0], "amplifier_gain_db": FLAT[1],
         "follower_level_v": [0.5, 3.0], "follower_input_f": [100e-15, 100e-15],
         "follower_offset_v": [offset[0], offset[1]],
+        "injection_level_v": [0.5, 3.0], "injection_step_v": [injection[0], injection[1]],
         "sample_f": 10e-12, "bus_f": 4.9e-12,
     }
 
@@ -107,6 +108,21 @@ def test_cds_output_carries_the_offset_difference_times_the_bus_share():
     sloped = equations.cds_output(1e-12, channel((-0.5 * slope, 2.0 * slope)))
     shared_step = 1 / 1.1 * 10 / 10.1
     assert sloped - plain == pytest.approx(slope * shared_step * 4.9 / 15, rel=1e-5)
+
+
+def test_cds_output_carries_the_injection_difference():
+    # The step rises 1 mV per volt from 0 at 0.5 V, so the after cap 1 / 1.1 V above the before
+    # cap gets 1 / 1.1 mV more, shared with the follower input like the signal
+    plain = equations.cds_output(1e-12, channel())
+    injected = equations.cds_output(1e-12, channel(injection=(0.0, 0.0025)))
+    assert injected - plain == pytest.approx(0.001 / 1.1 * 10 / 10.1, rel=1e-4)
+    lowered = equations.cds_output(1e-12, channel(injection=(0.0, -0.0025)))
+    assert lowered - plain == pytest.approx(-(injected - plain), rel=1e-4)
+
+
+def test_injection_outside_its_table_fails():
+    with pytest.raises(ModelError, match="outside the injection table"):
+        equations.injection_step(3.2, [0.75, 2.52], [0.0, 0.002])
 
 
 def test_cds_output_takes_mismatch_offsets():
@@ -263,6 +279,7 @@ def good_parameters():
         "follower_level_v": levels, "follower_input_f": [12e-15, 14e-15, 20e-15],
         "follower_offset_v": [-5e-5, -3e-5, 1e-5],
         "sample_f": 10.3e-12, "bus_core_f": 7e-14, "filter_0_ohm": 25e3, "filter_3_ohm": 2e5,
+        "injection_level_v": levels, "injection_step_v": [0.0, 1e-3, 2e-3],
         "residue_target_v": [0.8, 2.3], "residue_difference_v": [0.0, 2e-6],
         "ripple_frequency_hz": [1e7, 3e7], "ripple_avdd": [0.03, 0.02], "ripple_vss": [0.07, 0.03],
     }
@@ -364,3 +381,58 @@ def test_failed_simulation_fails(tmp_path):
     deck = "* broken deck\nv1 a 0 1\nr1 a 0 {undefined_resistance}\n.control\nop\nrusage time\n.endc\n.end\n"
     with pytest.raises(ModelError, match="ngspice run broken failed"):
         bench.ngspice("broken", deck, tmp_path)
+
+
+def test_departure_sign_and_scale():
+    # 0.49 V for 1 pC on 2 pF is 2 % under Q / Cf
+    assert bench.departure(0.49, 1e-12, 2e-12) == pytest.approx(-2.0)
+    assert bench.departure(0.51, 1e-12, 2e-12) == pytest.approx(2.0)
+    with pytest.raises(ModelError):
+        bench.departure(0.5, 1e-12, 0.0)
+
+
+def test_linearity_figure_from_a_post(tmp_path):
+    path = tmp_path / "linearity.log"
+    path.write_text("gain_v_per_pc = 0.4986\nnonlinearity_pct = 0.0239\n")
+    assert bench.linearity_figure(path) == pytest.approx(0.0239)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gain_v_per_pc = 0.4986\n", "found 0"),
+    ("nonlinearity_pct = 0.02\nnonlinearity_pct = 0.03\n", "found 2"),
+    ("nonlinearity_pct = high\n", "not a number"),
+    ("nonlinearity_pct = -0.1\n", "no nonlinearity"),
+])
+def test_bad_linearity_figure_fails(tmp_path, text, message):
+    path = tmp_path / "linearity.log"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        bench.linearity_figure(path)
+
+
+def test_missing_linearity_output_fails(tmp_path):
+    with pytest.raises(ModelError, match="no linearity bench output"):
+        bench.linearity_figure(tmp_path / "absent.log")
+
+
+def test_bench_deck_places_header_after_parameters_and_options_after_header(tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "core.spice").write_text(".subckt core a b\nr1 a b 1\n.ends core\n")
+    (tmp_path / "bench" / "noise.sp").write_text(
+        "* noise deck\n.include ../core.spice\n.option rshunt=1e11\n.param code=1\n.control\nop\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core a b\nc1 a b 1f\n.ends core\n")
+    lines = bench.bench_deck(tmp_path / "bench" / "noise.sp", "/h/header.spice", netlist).splitlines()
+    assert lines[:2] == ["* noise deck", f".include {netlist}"]
+    header = lines.index(".include /h/header.spice")
+    assert lines.index(".param code=1") < header < lines.index(".control")
+    assert lines[header + 1] == ".option rshunt=1e11"
+    assert f".include {(tmp_path / 'core.spice').resolve()}" not in lines
+
+
+def test_bench_deck_without_control_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* deck\nr1 a 0 1\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    with pytest.raises(ModelError, match="no .control"):
+        bench.bench_deck(tmp_path / "deck.sp", "h", netlist)
