@@ -52,8 +52,8 @@ vtest_pin VTEST_DEC VTEST 0
 * sample and after that frame's slot has read the reference frame. It closes on a period after
 * the last judged frame is read. The other supplies' windows open after the run ends.
 .param rippled=1
-.param ripple=0.01 period=100n open_lead=1u close_delay=1.6u
-.param ripple_open={period*ceil((before2-open_lead)/period)}
+.param ripple=0.01 period=100n open_lead=1u close_delay=1.6u ripple_delay=0
+.param ripple_open={period*ceil((before2-open_lead)/period)+ripple_delay}
 .param ripple_close={period*ceil((start7+close_delay)/period)}
 .param periods={floor((ripple_close-ripple_open)/period+0.5)}
 .param avdd_open={rippled == 1 ? ripple_open : stop + period}

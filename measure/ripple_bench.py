@@ -2,7 +2,7 @@
 # ripple_bench.py  ripple bench, one ngspice run per supply
 # ----------------------------------------------------------------------------
 
-"""Runs bench/ripple.sp once for each rippled supply, side by side, and prints their shifts.
+"""Runs bench/ripple.sp once for each rippled supply, side by side, and prints their shifts with the model's beside them.
 
 Each run rebuilds the channel's operating point and reference frames, which costs far less than
 the rippled frames, and keeps each run well inside the time allowed to one simulation."""
@@ -14,7 +14,9 @@ import re
 import subprocess
 import sys
 
-from measure import ngspice_log
+from measure import model_bench, model_decks, ngspice_log
+from model import equations
+from model.equations import ModelError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "ripple.sp"
@@ -26,7 +28,12 @@ SELECT = re.compile(r"^\.param rippled=1$", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
 CONTROL = re.compile(r"^\.control\s*$", re.I | re.M)
+OPTION = re.compile(r"^\.options?\s.*$", re.I | re.M)
 SHIFTS = 4
+
+# Peak of the 20 mV square, and the supplies that the model couples
+RIPPLE_PEAK = 0.01
+MODELLED = ("AVDD", "VSS")
 
 
 class RippleError(Exception):
@@ -68,7 +75,9 @@ def run_deck(deck_text, deck_folder, header, netlist, supply):
     control = CONTROL.search(body)
     if not control:
         raise RippleError(f"{DECK}: no .control line to place the header before")
-    body = f"{body[:control.start()]}.include {header}\n{body[control.start():]}"
+    # The deck's own options follow the header's again, since ngspice keeps the last.
+    options = "".join(f"{line}\n" for line in OPTION.findall(body))
+    body = f"{body[:control.start()]}.include {header}\n{options}{body[control.start():]}"
     return f"{title}\n.include {netlist}\n{body}"
 
 
@@ -99,6 +108,38 @@ def figures(log_text, supply):
         raise RippleError(f"{supply}: expected one opening shift and {SHIFTS} shifts, found "
                           f"{counts['opening_shift_mv']} and {counts['shift_mv']}")
     return lines
+
+
+def worst(lines):
+    """The judged shift of largest magnitude among a run's figure lines."""
+    shifts = [float(line.split()[2]) for line in lines if line.startswith("shift_mv = ")]
+    if not shifts:
+        raise RippleError("no judged shift to compare with the model")
+    return max(shifts, key=abs)
+
+
+def model_coupling(folder, header, netlist):
+    """The model's shift in mV for each modelled supply, from its path deck at this corner."""
+    integrator = ROOT / "netlist" / "charge_integrator.spice"
+    try:
+        log = model_bench.ngspice("model_path", model_decks.path_deck(header, netlist, integrator), folder)
+        block = model_bench.printed_values(log, "block", "model path run")
+        labels = [f"{frequency:g}" for frequency in model_decks.RIPPLE_FREQUENCIES]
+        harmonics = [round(frequency / model_decks.RIPPLE_FREQUENCIES[0]) for frequency in model_decks.RIPPLE_FREQUENCIES]
+        return {supply: 1000 * equations.ripple_shift(
+                    RIPPLE_PEAK, harmonics, model_bench.table(block, f"ripple_{supply.lower()}", labels, "model path run"))
+                for supply in MODELLED}
+    except ModelError as error:
+        raise RippleError(f"model: {error}") from None
+
+
+def comparison(supply, model, bench):
+    """Figure lines of the model's shift against the bench's worst, for one supply."""
+    if bench == 0:
+        raise RippleError(f"{supply}: the bench's worst shift is 0, so the model has nothing to match")
+    return [f"model_shift_mv = {model:.6g}  ({supply}, the model's sampled square at 133 fF, BW 0)",
+            f"model_to_bench = {model / abs(bench):.6g}  ({supply}, model {model:.4g} mV against the bench's "
+            f"worst {bench:.4g} mV)"]
 
 
 def main(arguments=None):
@@ -138,13 +179,21 @@ def main(arguments=None):
                 failures.append(f"{supply}: ngspice exited with {code} (see {run_folder / 'run.log'})")
 
         # Figures
+        found = {}
         for supply, (_, _, run_folder) in runs.items():
             try:
-                print("\n".join(figures((run_folder / "run.log").read_text(errors="replace"), supply)))
+                found[supply] = figures((run_folder / "run.log").read_text(errors="replace"), supply)
+                print("\n".join(found[supply]))
             except RippleError as error:
                 failures.append(f"{error} (see {run_folder / 'run.log'})")
         if failures:
             raise RippleError("; ".join(failures))
+
+        # Model beside the bench
+        predicted = model_coupling(folder, header, netlist)
+        for supply in MODELLED:
+            if supply in found:
+                print("\n".join(comparison(supply, predicted[supply], worst(found[supply]))))
     except (RippleError, OSError) as error:
         print(f"ripple_bench: error: {error}", file=sys.stderr)
         return 1

@@ -119,3 +119,36 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert ripple.main([]) == 2
     assert "not set" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Model beside the bench
+# ----------------------------------------------------------------------------
+
+def test_worst_shift_keeps_its_sign_in_either_order():
+    lines = ripple.figures(GOOD_LOG, "VSS")
+    assert ripple.worst(lines) == pytest.approx(1.97216)
+    negative = ripple.figures(GOOD_LOG.replace("1.97216", "-2.5"), "VSS")
+    assert ripple.worst(negative) == pytest.approx(-2.5)
+    assert ripple.worst(list(reversed(negative))) == pytest.approx(-2.5)
+
+
+def test_worst_ignores_the_opening_shift():
+    lines = ripple.figures(GOOD_LOG.replace("0.209362", "9.0"), "VSS")
+    assert ripple.worst(lines) == pytest.approx(1.97216)
+
+
+def test_comparison_is_model_over_worst_magnitude():
+    lines = ripple.comparison("VSS", 1.0, -2.0)
+    assert lines[1].startswith("model_to_bench = 0.5  (VSS")
+    assert ripple.comparison("AVDD", 3.0, 1.5)[1].startswith("model_to_bench = 2  (AVDD")
+
+
+def test_comparison_with_no_shift_fails():
+    with pytest.raises(ripple.RippleError, match="nothing to match"):
+        ripple.comparison("VSS", 1.0, 0.0)
+
+
+def test_no_judged_shift_fails():
+    with pytest.raises(ripple.RippleError, match="no judged shift"):
+        ripple.worst(["opening_shift_mv = 0.2  (VSS, window opened in this frame)"])
