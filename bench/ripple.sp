@@ -47,13 +47,14 @@ vtest_pin VTEST_DEC VTEST 0
 * ----------------------------------------------------------------------------
 
 * A zero-mean 20 mV square that rises at each whole period of the run and falls half a period
-* later, on one supply a run (1 AVDD, 2 DVDD, 3 VSS). Its window opens on a period a microsecond
-* before the before sample of the opening frame, more than a frame before the first judged
-* sample and after that frame's slot has read the reference frame. It closes on a period after
-* the last judged frame is read. The other supplies' windows open after the run ends.
+* later, on one supply a run (1 AVDD, 2 DVDD, 3 VSS). Its window opens on a period 2 us before
+* the first judged frame's IRST rise, during the opening frame's CDS interval and after the
+* reference frames have been read. It closes on a period after the last judged frame is read.
+* The other supplies' windows open after the run ends. The square's edges sit on the frames'
+* 10 ns grid, and ripple_delay moves them for phase scans (--at ripple_delay=-2n).
 .param rippled=1
-.param ripple=0.01 period=100n open_lead=1u close_delay=1.6u ripple_delay=0
-.param ripple_open={period*ceil((before2-open_lead)/period)+ripple_delay}
+.param ripple=0.01 period=100n open_lead=2u close_delay=1.6u ripple_delay=0
+.param ripple_open={period*ceil((start3-open_lead)/period)+ripple_delay}
 .param ripple_close={period*ceil((start7+close_delay)/period)}
 .param periods={floor((ripple_close-ripple_open)/period+0.5)}
 .param avdd_open={rippled == 1 ? ripple_open : stop + period}
@@ -139,8 +140,8 @@ end
 * Shift against the reference of the same set
 * ----------------------------------------------------------------------------
 
-* Frames 0 and 1 carry no ripple. The opening frame shows the step part, what the window's
-* opening leaves, and the four frames after it the sampled ripple.
+* Frames 0 and 1 carry no ripple. The opening frame's after sample is rippled, and the four
+* frames after it carry the sampled ripple.
 let shift = vector(7)
 let k = 2
 while k < 7
@@ -151,13 +152,13 @@ end
 let step = shift[2]
 echo "opening_shift_mv = $&step  (window opened in this frame)"
 let case = shift[3]
-echo "shift_mv = $&case  (before sample at 0 ns of the period, after at 50 ns)"
+echo "shift_mv = $&case  (SBEF at 20 ns of the period, SAFT at 70 ns)"
 let case = shift[4]
-echo "shift_mv = $&case  (10 and 60 ns)"
-let case = shift[5]
-echo "shift_mv = $&case  (20 and 70 ns)"
-let case = shift[6]
 echo "shift_mv = $&case  (30 and 80 ns)"
+let case = shift[5]
+echo "shift_mv = $&case  (40 and 90 ns)"
+let case = shift[6]
+echo "shift_mv = $&case  (10 and 60 ns)"
 rusage time
 .endc
 .end

@@ -27,8 +27,12 @@ module ripple_schedule;
     localparam int TAIL     = 1800;    // last IRST rise to the end, past its read slot
     localparam int CODE     = 1;       // 133 fF
 
-    // SBEF phase in the ripple period, -1 where any phase will do
-    int phase[FRAMES] = '{-1, -1, -1, 0, 10, 20, 30, -1};
+    // SBEF phase on the 10 ns grid, -1 where any phase will do. A judged frame's shift keeps its
+    // size and changes sign half a period later, so 10 to 40 ns cover the period at 10 ns steps
+    // (0 ns is 50 ns with the sign changed). A frame is read in the next frame's slot, whose
+    // phase moves the shift too, so the frame at 20 ns is read at 30 ns, where the largest
+    // shifts were found.
+    int phase[FRAMES] = '{-1, -1, -1, 20, 30, 40, 10, -1};
 
     function automatic longint wrap(longint value);
         return ((value % PERIOD) + PERIOD) % PERIOD;
