@@ -400,7 +400,290 @@ the switches and the bus. The bow fits at each corner, so the switches carry no 
      - -0.25 to 2.28 mV
      - 0.029 %
 
-5. CPU of CI
+5. Benches without stand-ins, ripple phases and the model's rows
+================================================================
+
+5.1 Pedestal and drawn-core memory benches
+------------------------------------------
+
+The pedestal bench now drives the sample caps from the charge integrator at the 2 pF setting and
+the filter at BW 0, both from their schematics, with the 30 pF line and 1 kOhm at the input and
+the bias generator feeding the integrator. The integrator reset and the filter bypass pass the
+channel's buffers and shifters like every other control. The filter bypass opens at 300 ns and
+the integrator reset 300 ns later, and both sets take their before sample at 1.6 us and track
+their after sample from 1.7 to 2.2 us, so the settling tail of the release is common to both.
+The frame grew from 2.1 to 2.9 us. All 20 mismatch samples converged at typical (``signoff sim
+signoff/channel.toml pedestal --corner typical -j 1``, this branch at commit 22d7c5d), and the
+row's figure is given in the table of section 5.4.
+
+The drawn core's memory bench (``core_memory.sp``) now uses the channel's own pair drive: each
+core of a pair has its own bias generator, and each control passes a kit buffer and a level
+shifter, so the two halves of every T-gate switch with the shifter's skew. The bias generator
+and level shifter are listed as cells of ``signoff/core.toml`` with no layout, so signoff notes
+them in the layout checks and simulates their schematics beside the extracted core. The deck is
+now the channel's memory deck on the core configuration.
+
+5.2 Ripple phases
+-----------------
+
+The ripple bench's four judged frames take their before sample at a phase of the 10 MHz square,
+and their after sample half a period later, on the opposite level. For a transfer that is
+linear in the 20 mV square (only capacitive coupling is modelled), a square delayed by half a
+period is the same square inverted, so a frame's shift changes sign and keeps its size, and
+phases from 0 to 50 ns cover the whole period. The sequencer's pins move on the 10 ns clock grid
+only (``sequencer_record.sv`` refuses any other instant), so the frames can take 0, 10, 20, 30
+or 40 ns. The bench took 0 to 30 ns and never 40 ns. It now takes 10 to 40 ns, with 0 ns standing
+for 50 ns, and the order of the frames is chosen below.
+
+Between the grid phases the square was delayed against the frames (``ripple_delay``, VSS alone,
+``python3 -m measure.ripple_bench --supplies VSS`` on the fast_hot header, this branch at commit
+3250240 with the old phases). Each run moves the four frames together, and the readout slot of
+a frame sits in the next frame, so the shift of the frames at 0, 10 and 20 ns belongs to a read
+10 ns later in phase. Their shifts are given in the following table, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Square delay
+     - Frame at 0 ns
+     - Frame at 10 ns
+     - Frame at 20 ns
+     - Frame at 30 ns
+   * - 0
+     - 0.020 (0 ns)
+     - 0.341 (10 ns)
+     - 1.044 (20 ns)
+     - 0.237 (30 ns)
+   * - 2 ns earlier
+     - 0.120 (2 ns)
+     - 0.446 (12 ns)
+     - 1.142 (22 ns)
+     - 0.380 (32 ns)
+   * - 3 ns earlier
+     - 0.172 (3 ns)
+     - 0.498 (13 ns)
+     - 1.110 (23 ns)
+     - 0.418 (33 ns)
+   * - 4 ns earlier
+     - 0.250 (4 ns)
+     - 0.573 (14 ns)
+     - 0.444 (24 ns)
+     - 0.428 (34 ns)
+   * - 4.5 ns earlier
+     - 0.223 (4.5 ns)
+     - 0.548 (14.5 ns)
+     - 0.659 (24.5 ns)
+     - 0.433 (34.5 ns)
+   * - 5 ns later
+     - -0.214 (95 ns)
+     - 0.075 (5 ns)
+     - 0.800 (15 ns)
+     - 0.100 (25 ns)
+
+Each of these runs took 389 to 412 s of user time. The shift rises from about zero at 0 ns to
+1.14 mV at 22 ns and falls within the next 2 ns, where the square's edge reaches the before
+switch as it opens. The grid's 20 ns lay 0.10 mV under that peak. The read slot's phase moves the
+figure as much as the sample's: at typical the frame sampled at 20 ns gave 0.80 mV read at 30 ns
+and 0.59 mV read at 40 ns (section 5.5). The fine scan was run at fast_hot on VSS alone, and the
+-1.37 mV that the design review found by delaying the square was not met in it.
+
+The judged frames now take 20, 30, 40 and 10 ns in that order, so the frame at 20 ns is read at
+30 ns as before, and 40 ns is run. The ripple window opens 2 us before the first judged frame's
+IRST rise instead of 1 us before the opening frame's before sample, which takes about 4 us of
+rippled time out of each run. The runner now puts the header after the deck's own .param lines,
+so that ``--at`` takes effect (a test runs ngspice on a deck whose include and header both set a
+parameter), and prints the model's coupling beside the bench's worst shift.
+
+The row's worst figure is 1.046 mV on VSS at fast_hot (section 5.4), 0.95 mV inside its limit,
+and the scan found at most 0.10 mV more between grid phases. That the four frames bound every
+pairing of sample and read phase is not shown, since the read phase was not scanned apart from
+the sample's. The longest single run took 355 s of analysis time (VSS, at slow_cold and at
+fast_hot), under the 10 minutes allowed to one run.
+
+5.3 The model's rows
+--------------------
+
+The model now carries the step that each opening acquisition switch leaves on its cap, taken
+from a block deck like the injection bench's (the A before cap tracking a source through the
+filter at BW 0 and opened through the channel's buffer and shifter, one instance swept over
+seven levels). At typical the step runs from -0.06 mV at 0.75 V to 2.16 mV at 2.52 V, against
+-0.03 to 2.12 mV of the injection bench from 0.8 to 2.5 V. Its straight part raised the model's
+CDS output by 0.035 %, and the model's nonlinearity went from 0.0089 to 0.0101 % FS, against
+0.0239 % FS of the linearity bench. The rest of that difference is not accounted for.
+
+Three rows of the project's own compare the model with a transistor figure that the same command
+makes. The model bench runs the noise bench's own deck at the corner beside its transistor
+frame, and the ripple bench runs the model's path deck beside its three rippled runs. Their
+limits are given in the following table with the reason for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Row
+     - Limit
+     - Reason
+   * - ``model_departure``
+     - -0.2 to 0.2 %
+     - The model's departure from Q / Cf at 1 pC and 2 pF, less the transistor frame's, in % of
+       Q / Cf. Q / Cf alone departs by 0.23 to 0.26 % and fails it.
+   * - ``model_noise``
+     - -5 to 5 %
+     - The model's input noise at 133 fF, BW 3 and 20 us against the noise deck's. The noise row
+       has 12 % of margin at typical, so a model within 5 % stays on the right side of it.
+   * - ``model_supply_coupling``
+     - 0.5 to 2
+     - The model's coupling of a sampled square against the ripple bench's worst shift on the same
+       supply, AVDD and VSS, as a ratio. A first-order coupling model is held to a factor of two.
+
+The model's departure is about -0.11 % at every corner and the frame's -0.23 to -0.26 %, so the
+model accounts for less than half of it, and the row is as tight as that unexplained part
+allows. By the model's sharing equation a threefold follower input capacitance would move the
+row's figure by about -0.3 %, to about -0.15 %, and still pass. That case was not run.
+
+5.4 Figures and failing cases
+-----------------------------
+
+The figures of the changed and new rows are given in the following table, each from ``signoff
+sim`` of its bench on this branch (pedestal at commit 22d7c5d, the drawn core's memory at commit
+22d7c5d, the model at commit 4cd5670, ripple at commit 25561b7). The pedestal row is judged
+at typical over its 20 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - ``ab_pedestal`` (mV)
+     - -0.154 to 0.193
+     - PEDSC
+     - PEDFH
+     - -3 to 3
+   * - ``memory_error``, drawn core (mV)
+     - -0.001 to 0.006
+     - -0.003 to 0.001
+     - -0.001 to 0.025
+     - -1 to 1
+   * - ``supply_ripple`` (mV)
+     - -0.631 to 0.799
+     - -0.664 to 0.495
+     - -0.690 to 1.046
+     - -2 to 2
+   * - ``model_departure`` (%)
+     - 0.147
+     - 0.127
+     - 0.153
+     - -0.2 to 0.2
+   * - ``model_noise`` (%)
+     - -0.10
+     - -0.42
+     - 1.55
+     - -5 to 5
+   * - ``model_supply_coupling``
+     - 1.29 to 1.36
+     - 1.24 to 1.31
+     - 1.26 to 1.40
+     - 0.5 to 2
+
+Each row was shown once to fail on a copy of the project with one deliberate change, applied
+from the patches in ``tests/cases/broken_rows/``. The runs were ``signoff sim`` at typical in that
+copy, except the ripple case, which ran ``measure.ripple_bench --supplies VSS`` on the typical
+header. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Row
+     - What was broken
+     - Figure printed
+   * - ``model_departure``
+     - the model's injection step taken three times over
+     - 0.222 %, missed (0.147 % before)
+   * - ``model_noise``
+     - the model's data line noise density taken three times over
+     - 73.7 %, missed (model 1073.6 e)
+   * - ``model_supply_coupling``
+     - the model's supply coupling taken three times over
+     - 3.87 on VSS, outside 0.5 to 2 (model 3.09 mV against 0.80 mV)
+   * - ``memory_error``, drawn core
+     - the bias generator of the core under test left without a supply
+     - 2.06 mV, missed (1.60 to 2.06 mV on three of the four reads)
+
+No failing case was run for ``ab_pedestal``. The cases tried on paper (a B cap that stops
+tracking early, a B switch that opens late) move the A-to-B difference by the integrator's
+release pedestal or its settling tail, about 2 mV or less at 2 pF, which the row's 3 mV would
+not catch, and a case sure to fail was not found in the time given. The row is a stretch row of
+the specification and gates nothing.
+
+CPU of the changed benches is given in the following table, as user time from ``/usr/bin/time``
+on the ``signoff sim`` command. The runs shared the machine with other simulations, so they are
+not comparable with the figures of section 6, which were taken alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench
+     - typical
+     - slow_cold
+     - fast_hot
+   * - pedestal, 20 samples
+     - 520 s
+     - not run
+     - not run
+   * - memory, drawn core
+     - 72 s
+     - 60 s (ngspice)
+     - 66 s (ngspice)
+   * - ripple, three runs and the model's path deck
+     - 805 s
+     - 849 s
+     - 847 s
+   * - model
+     - 79 s
+     - 145 s for both corners
+     -
+
+5.5 Failures met
+----------------
+
+The failures below were met while mending these benches and adding the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - model, noise deck
+     - The noise bench's deck, run inside the model bench, stopped on "Transient op failed". The
+       header came after the deck's own ``.option rshunt=1e11`` and set the shunt back to 1e15,
+       so the held caps had no DC path.
+     - The deck's own options are written again after the header, in the model bench and in the
+       ripple runner.
+   * - ripple schedule
+     - Judged phases of 14, 22 and 23 ns were refused by ``sequencer_record.sv``, since the
+       sequencer's pins move only on the 10 ns clock grid.
+     - Phases between grid points are reached by delaying the square (``ripple_delay``).
+   * - ripple
+     - With the frames at 10, 20, 30 and 40 ns in that order, the VSS shift at typical fell from
+       0.80 to 0.59 mV for the same 20 ns sample, since that frame was read at 40 ns instead of
+       30 ns (``signoff sim signoff/channel.toml ripple --corner typical``, this branch).
+     - The frames run at 20, 30, 40 and 10 ns, so the frame at 20 ns is read at 30 ns. The
+       typical run then gave 0.80 mV again.
+   * - ripple
+     - The square offset by 2 ns from the 10 ns grid (frames at 12 to 42 ns) took 794 s of user
+       time for the three runs at typical, against 757 s on the grid.
+     - The square stays on the grid.
+
+6. CPU of CI
 ============
 
 The sign-off's time in the first landing's clean-clone CI, in the clean-clone CI of commit 054a846
@@ -482,7 +765,7 @@ In the CI of commit 99f0f00 the longest single run took 454 s of analysis time (
 slow_cold), and the whole of CI 612 s of wall time. Alone on the machine, the three ripple runs
 at typical took 200, 163 and 263 s.
 
-6. Model
+7. Model
 ========
 
 The failures below were met while building the model and its command bench, at typical.

@@ -18,7 +18,10 @@ file ``model_parameters.json`` into its run folder, reads it back and prints the
 The same bench simulates one transistor frame of the whole channel, 1 pC on set A at 2 pF with
 the extracted readout core, and prints ``model.agreement_pct``, the model's CDS output against
 that frame in percent. The specification's row "Model against transistors" holds it within
-1 %. No result is shared with another bench or kept between runs.
+1 %. The bench also runs the noise bench's own deck at the corner, and the ripple bench runs the
+model's path deck, so that the model's departure from Q / Cf, its noise and its supply coupling
+are each judged against a transistor figure of the same run (section 5). No result is shared
+with another bench or kept between runs.
 
 2. Equations
 ============
@@ -39,6 +42,9 @@ capacitance, Cbus the bus line's load and T the CDS interval.
      - Q = Cf dV + (Cf + Csum) g, with g the integral of dV / A(V) over the step. For a
        constant A this is dV = Q / Cf x (1 - 1 / (A beta)).
      - ``integrator_step``, ``charge_gain``
+   * - Acquisition switch injection
+     - Vc + dVinj(Vc), with dVinj the step that the opening T-gate leaves on a cap tracking Vc
+     - ``injection_step``
    * - Sharing with the follower input
      - Cs (Vc - V') = integral of Cin(v) dv from VPRE to V'
      - ``shared_level``
@@ -76,9 +82,12 @@ capacitance, Cbus the bus line's load and T the CDS interval.
      - 2 x sum over odd k of 4a / (pi k) x abs(H(k f0)), for a square of amplitude a
      - ``ripple_shift``
 
-The nonlinearity comes from the change of A over the output range, the change of Cin with level
-and the follower's offset against level, whose step at the crossover of its input pairs is
-carried by the offset table. The line resistance term is the data line's 1 kOhm series
+The nonlinearity comes from the change of A over the output range, the step that each
+acquisition switch leaves on its cap, the change of Cin with level and the follower's offset
+against level, whose step at the crossover of its input pairs is carried by the offset table.
+Near VREF only the NMOS half of a T-gate conducts and near 2.5 V only the PMOS half, so the
+injection step bends with level. Its straight part adds about 0.035 % to the model's gain at
+typical. The line resistance term is the data line's 1 kOhm series
 resistance, which drives the 30 pF line into the summing node like a charge source.
 
 3. Parameters
@@ -120,6 +129,10 @@ the channel.
      - ``residue``: one follower per target through its buffer and shifter, 170 ns after it joins
        a bus left at 0.8 or 2.3 V
      - -0.15 and 1.69 uV
+   * - dVinj(V), 7 levels from 0.75 to 2.52 V
+     - ``injection``: the A before cap tracking a source through the filter at BW 0, opened by the
+       channel's buffer and shifter, one instance swept in level, step 0.5 us after the opening
+     - -0.06 to 2.16 mV
    * - Supply transfer at 10, 30, 50 and 70 MHz
      - ``path``: integrator at 133 fF, BW 0, A after cap tracking, AC on AVDD or VSS
      - AVDD 0.028 to 0.020, VSS 0.067 to 0.022
@@ -131,9 +144,10 @@ the 1 pF pixel source, the 1.5 pF test cap and the 5 pF bus load) are constants 
 4. Figures
 ==========
 
-The model's figures at each corner are given in the following table, from the run
-``signoff sim signoff/channel.toml model --corner typical,slow_cold,fast_hot -j 2`` on the
-circuits of commit b791d18 with the model of commit 9e3ab7c. The transistor frame is the chain bench's first frame, 1 pC on set A at 2 pF.
+The model's figures at each corner are given in the following table, from the runs
+``signoff sim signoff/channel.toml model --corner typical`` and ``--corner slow_cold,fast_hot -j 1``
+on this branch at commit 4cd5670. The transistor frame is the chain bench's first frame, 1 pC on
+set A at 2 pF, and the noise bench's deck runs in the same command.
 
 .. list-table::
    :header-rows: 1
@@ -144,51 +158,94 @@ circuits of commit b791d18 with the model of commit 9e3ab7c. The transistor fram
      - slow_cold
      - fast_hot
    * - Transistor frame, CDS output (V)
-     - 0.49867
-     - 0.45370
-     - 0.55358
+     - 0.49869
+     - 0.45371
+     - 0.55359
    * - Model, CDS output (V)
-     - 0.49923
-     - 0.45415
-     - 0.55410
+     - 0.49942
+     - 0.45428
+     - 0.55444
    * - Agreement (%)
-     - 0.112
-     - 0.101
-     - 0.095
+     - 0.147
+     - 0.127
+     - 0.154
+   * - Departure from Q / Cf, model and frame (%)
+     - -0.106 and -0.253
+     - -0.107 and -0.234
+     - -0.109 and -0.263
    * - Nonlinearity, no mismatch (% FS)
-     - 0.0089
-     - 0.0077
-     - 0.0084
-   * - Input noise at 133 fF, BW 3, 20 us (e rms)
-     - 618
-     - 571
-     - 715
+     - 0.0101
+     - 0.0101
+     - 0.0119
+   * - Input noise at 133 fF, BW 3, 20 us, model and noise deck (e rms)
+     - 617.6 and 618.2
+     - 570.5 and 572.9
+     - 714.9 and 703.9
    * - Memory at 0.8 and 2.3 V (uV)
      - -0.05 and 0.56
      - -0.02 and -16.2
      - 0.01 and -0.02
    * - Supply coupling, AVDD and VSS (mV)
-     - 1.07 and 2.13
-     - 0.96 and 1.80
-     - 1.19 and 2.54
-   * - ngspice CPU of the bench (s)
-     - 42.2
-     - 54.8
-     - 39.3
+     - 0.86 and 1.03
+     - 0.77 and 0.82
+     - 0.97 and 1.32
+   * - ngspice time of the bench (s)
+     - 68.5
+     - 69.1
+     - 61.1
+   * - CPU of the command, Python included (s)
+     - 79.3
+     - 145.2 for both corners
+     -
 
-The transistor frame takes 31 to 43 s of each run and the block decks 10 to 12 s. The three runs
-took 153 s of process CPU in all, Python included.
+The transistor frame takes 33 to 39 s of each run, the injection deck 10 to 14 s, the noise
+bench's deck 2 to 3 s and the other block decks 11 to 14 s.
 
-The noise bench gave 631.9 e at typical on the same circuits, 2.2 % above the model. The
-transistor benches of the CI of commit 054a846 gave a nonlinearity of 0.025 to 0.029 %, a memory
-error of at most 0.026 mV and a supply coupling of at most 0.58 mV on AVDD and -2.49 to 5.26 mV on
-VSS at typical. The model leaves out the level dependence of the switches' charge injection,
-which sets most of the nonlinearity and memory error of the transistor benches, and the reset
-pedestal that the VSS ripple leaves on the 30 pF line, which sets the VSS coupling. Its supply
-figure is the direct coupling to the tracked cap during acquisition alone. Only the CDS output is
-judged against the transistors.
+The model's nonlinearity stays near 0.01 % FS with the injection step, against 0.0239 % FS from
+the linearity bench at typical (``make datasheet-plots`` at commit 16646cc). The step's bow over
+0.8 to 2.3 V is partly taken up by the least-squares line, and the rest of the difference is not
+accounted for. The model leaves out the reset pedestal that the VSS ripple leaves on the 30 pF
+line, so its supply figure is the direct coupling to the tracked cap during acquisition alone.
 
-5. Records
+5. Rows against the benches
+===========================
+
+Three rows of the project's own judge the model against transistor figures of the same run. The
+model bench runs the noise bench's deck (``bench/noise.sp``) through the corner's header and
+netlist beside its frame, and the ripple bench runs the model's path deck beside its rippled
+runs. The rows are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 14 32
+
+   * - Row
+     - Figure
+     - Limit
+     - Compares
+   * - ``model_departure``
+     - ``model.departure_error_pct``
+     - -0.2 to 0.2 %
+     - (model - Q / Cf) less (frame - Q / Cf), in % of Q / Cf, 1 pC at 2 pF, Cf from the
+       ``passive`` deck
+   * - ``model_noise``
+     - ``model.noise_against_bench_pct``
+     - -5 to 5 %
+     - model noise against the noise deck's, 133 fF, BW 3, 20 us
+   * - ``model_supply_coupling``
+     - ``ripple.model_to_bench``
+     - 0.5 to 2
+     - the model's sampled-square coupling over the bench's worst shift, AVDD and VSS
+
+DVDD has no term in the model, so its shifts are judged by the specification's row alone. The
+figures and the runs that show each row failing with one model term scaled by 3 are in the
+document "Readout channel notes", section 5.
+
+The model bench also takes ``--linearity FILE``, the log or post output of a linearity bench run
+at the same corner, and then prints that bench's nonlinearity beside the model's. CI gives no
+such file, since the linearity bench is another bench, and the note then says so.
+
+6. Records
 ==========
 
 `make records` runs the block decks at 20 mismatch samples at typical and draws 2,000-frame
@@ -201,9 +258,11 @@ nominal corners do not show. Between 0.75 and 2.52 V the follower's offset moved
 over the 20 samples and by 29.0 mV at most. After the bus share of one third, two samples alone
 gave a model nonlinearity of 0.148 and 0.163 % FS, and the worst of 100 drawn channels 0.172 %
 FS with noise, against the 0.2 % limit. No transistor run with mismatch has checked this figure
-yet.
+yet. These records were made before the model carried the acquisition switches' injection step,
+so they leave out that term. It moved the nominal model's nonlinearity at typical from 0.0089
+to 0.0101 % FS.
 
-6. Planted fault
+7. Planted fault
 ================
 
 The fault ``tests/faults/feedback_unit_width.patch`` draws the 1067 fF unit of the feedback bank
