@@ -486,7 +486,7 @@ Each of these runs took 389 to 412 s of user time. The shift rises from about ze
 switch as it opens. The grid's 20 ns lay 0.10 mV under that peak. The read slot's phase moves the
 figure as much as the sample's: at typical the frame sampled at 20 ns gave 0.80 mV read at 30 ns
 and 0.59 mV read at 40 ns (section 5.5). The fine scan was run at fast_hot on VSS alone, and the
--1.37 mV that the design review found by delaying the square was not met in it.
+-1.37 mV of the design review, R25, found by delaying the square, was not met in it.
 
 The judged frames now take 20, 30, 40 and 10 ns in that order, so the frame at 20 ns is read at
 30 ns as before, and 40 ns is run. The ripple window opens 2 us before the first judged frame's
@@ -508,9 +508,11 @@ The model now carries the step that each opening acquisition switch leaves on it
 from a block deck like the injection bench's (the A before cap tracking a source through the
 filter at BW 0 and opened through the channel's buffer and shifter, one instance swept over
 seven levels). At typical the step runs from -0.06 mV at 0.75 V to 2.16 mV at 2.52 V, against
--0.03 to 2.12 mV of the injection bench from 0.8 to 2.5 V. Its straight part raised the model's
-CDS output by 0.035 %, and the model's nonlinearity went from 0.0089 to 0.0101 % FS, against
-0.0239 % FS of the linearity bench. The rest of that difference is not accounted for.
+-0.03 to 2.12 mV of the injection bench from 0.8 to 2.5 V. Its straight part raises the model's
+CDS output by about 0.037 %, half the change seen when the step was taken three times over
+(section 5.4). The model's nonlinearity is 0.0101 % FS at typical, against 0.0089 % FS in the
+model's first figures (model of commit 9e3ab7c on the circuits of commit b791d18) and 0.0239 %
+FS of the linearity bench. The rest of that difference is not accounted for.
 
 Three rows of the project's own compare the model with a transistor figure that the same command
 makes. The model bench runs the noise bench's own deck at the corner beside its transistor

@@ -86,7 +86,7 @@ The nonlinearity comes from the change of A over the output range, the step that
 acquisition switch leaves on its cap, the change of Cin with level and the follower's offset
 against level, whose step at the crossover of its input pairs is carried by the offset table.
 Near VREF only the NMOS half of a T-gate conducts and near 2.5 V only the PMOS half, so the
-injection step bends with level. Its straight part adds about 0.035 % to the model's gain at
+injection step bends with level. Its straight part adds about 0.037 % to the model's gain at
 typical. The line resistance term is the data line's 1 kOhm series
 resistance, which drives the 30 pF line into the summing node like a charge source.
 
@@ -259,8 +259,8 @@ over the 20 samples and by 29.0 mV at most. After the bus share of one third, tw
 gave a model nonlinearity of 0.148 and 0.163 % FS, and the worst of 100 drawn channels 0.172 %
 FS with noise, against the 0.2 % limit. No transistor run with mismatch has checked this figure
 yet. These records were made before the model carried the acquisition switches' injection step,
-so they leave out that term. It moved the nominal model's nonlinearity at typical from 0.0089
-to 0.0101 % FS.
+so they leave out that term. The nominal model's nonlinearity at typical is now 0.0101 % FS,
+against 0.0089 % FS in the model's first figures (model of commit 9e3ab7c).
 
 7. Planted fault
 ================
