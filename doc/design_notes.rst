@@ -163,7 +163,9 @@ The failures below were met in the channel benches.
        bias generators and level shifters, which have no layout.
      - The core's own deck, ``core_memory.sp``, feeds the followers 7.5 uA each, 0.75 of the
        design current as at slow_cold, and drives the switches from AVDD-level bench edges through
-       100 Ohm. The channel's ``memory`` deck keeps the bias generators and shifters.
+       100 Ohm. The channel's ``memory`` deck keeps the bias generators and shifters. Those
+       blocks are now listed as cells of the core's configuration and the bench sources are gone
+       (section 5.1).
    * - settle, testgain, noise
      - The extracted core is flat, so probes of the schematic's inner nets
        (``xbank.cap_a_aft``) found no vector and the runs were void.
