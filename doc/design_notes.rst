@@ -552,7 +552,8 @@ row's figure by about -0.3 %, to about -0.15 %, and still pass. That case was no
 The figures of the changed and new rows are given in the following table, each from ``signoff
 sim`` of its bench on this branch (pedestal at commit 22d7c5d, the drawn core's memory at commit
 22d7c5d, the model at commit 4cd5670, ripple at commit 25561b7). The pedestal row is judged
-at typical over its 20 mismatch samples.
+at typical over its 20 mismatch samples, and it was run at the other two corners with the same
+samples (``--corner slow_cold,fast_hot -j 2``), where every sample converged too.
 
 .. list-table::
    :header-rows: 1
@@ -565,8 +566,8 @@ at typical over its 20 mismatch samples.
      - Limit
    * - ``ab_pedestal`` (mV)
      - -0.154 to 0.193
-     - PEDSC
-     - PEDFH
+     - -0.246 to 0.236
+     - -0.135 to 0.209
      - -3 to 3
    * - ``memory_error``, drawn core (mV)
      - -0.001 to 0.006
@@ -639,8 +640,8 @@ not comparable with the figures of section 6, which were taken alone.
      - fast_hot
    * - pedestal, 20 samples
      - 520 s
-     - not run
-     - not run
+     - 1141 s for both corners
+     -
    * - memory, drawn core
      - 72 s
      - 60 s (ngspice)
