@@ -250,17 +250,18 @@ such file, since the linearity bench is another bench, and the note then says so
 
 `make records` runs the block decks at 20 mismatch samples at typical and draws 2,000-frame
 noise and linearity records from their spread, with a fixed seed. The records, their command,
-their commit and their failures are given in the document "Model records". The noise record read
-610.8 e rms (592.5 to 630.4 e at 95 %) against the model's 616.4 e.
+their commit and their failures are given in the document "Model records". The noise record of
+commit c257799 read 610.6 e rms (592.2 to 630.1 e at 95 %) against the model's 616.2 e.
 
 The linearity record draws the follower's crossover offset step from the samples, which the
 nominal corners do not show. Between 0.75 and 2.52 V the follower's offset moved by 11.3 mV rms
 over the 20 samples and by 29.0 mV at most. After the bus share of one third, two samples alone
-gave a model nonlinearity of 0.148 and 0.163 % FS, and the worst of 100 drawn channels 0.172 %
-FS with noise, against the 0.2 % limit. No transistor run with mismatch has checked this figure
-yet. These records were made before the model carried the acquisition switches' injection step,
-so they leave out that term. The nominal model's nonlinearity at typical is now 0.0101 % FS,
-against 0.0089 % FS in the model's first figures (model of commit 9e3ab7c).
+gave a model nonlinearity of 0.148 and 0.163 % FS in the records of commit fc9c7a8. Each drawn
+channel now also carries the acquisition switches' injection step against level, drawn from the
+samples' injection decks. With it the worst of 100 drawn channels read 0.1796 % FS with noise
+(records of commit c257799), against 0.1718 % FS without it, and the 0.2 % limit. No transistor
+run with mismatch has checked this figure yet. The nominal model's nonlinearity at typical is
+0.0101 % FS, against 0.0089 % FS in the model's first figures (model of commit 9e3ab7c).
 
 7. Planted fault
 ================
