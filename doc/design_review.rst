@@ -245,4 +245,87 @@ the typical corner unless a corner is named.
      - The CI log prints each ngspice run's analysis time (elapsed) and their sum, and the CPU
        time of all that ``make check`` ran. The clean-clone run of commit 99f0f00 took 70.7 CPU
        minutes and 612 s of wall time, with the model, the logic bench and flow and the four
-       planted faults in, and no run over 454 s (design notes, section 6).
+       planted faults in, and no run over 454 s (design notes, section 8).
+
+5. Review of the signed-off channel
+===================================
+
+The signed-off channel was read as a whole and probed with cases that no bench ran. Every case
+kept its limit, and the eight findings below are what the rows did not see. Each plan figure
+and coupling that they name is now a row of the project's own (``signoff/own/channel.toml`` and
+``signoff/own/core.toml``), judged at every corner, and each such row was once shown to fail on
+a broken circuit or a made input (design notes, sections 5 to 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - The array put A-after beside B-before and A-before beside B-after across the 3.6 um row
+       gap (8.05 fF each, extracted), so an A-after step of 1.67 V moved B's CDS by -346 ppm of
+       the swing at typical.
+     - Set A in the outer columns and set B in the inner ones, a ring of grounded cap_cmim
+       strips, tracks on their own set's side of each channel and crossing every distribution
+       line, and shield gaps that balance the follower halves' same-role couplings.
+     - ``coupling`` bench of the core's configuration, row ``set_coupling`` (at most 50 ppm):
+       384, 349 and 435 ppm on the old array, 3.5 to 11.3 ppm on the new one (design notes,
+       section 6.1).
+   * - R21
+     - A zero-charge frame on B read about 0.5 mV per volt lower when A had read full scale.
+       The path was not the reset release but the held cap's 5.3 fF to its own bus line, which
+       still held A's read level at B's after sample.
+     - Each readout slot ends by parking both bus lines at VPRE for 10 cycles, so every sample
+       is taken with the lines at VPRE. Slots of successive channels now start 370 ns apart
+       (datasheet, section 2.3).
+     - ``read_coupling`` bench, row ``read_coupling`` (within 0.12 mV): -0.777 mV without the
+       park, -0.0045 to 0.0064 mV with it (design notes, section 6.2).
+   * - R22
+     - The amplifier gave 76.4 dB at the reset level at fast_hot, since the fold node sat at
+       0.59 V and left the NMOS cascodes 0.16 to 0.21 V. Several plan figures were printed but
+       judged by nothing, and the notes gave the fold node and the gain wrongly.
+     - The fold nodes are biased from a replica of the NMOS cascodes on an rppd resistor, with
+       wider and longer sinks, so the fold node sits at about twice the sinks' saturation
+       voltage at every corner. The comments and notes give the new levels.
+     - Rows ``integrator_gain`` (at least 90 dB), ``follower_slew`` (at least 15 V/us),
+       ``follower_input_change`` (at most 15 fF), ``image_lag`` (within 0.1 mV),
+       ``vtest_current_unpowered`` and ``bus_current_unpowered`` (at most 1 nA each), in the
+       ``amplifier``, ``settle``, ``stability``, ``linearity`` and ``startup`` benches (design
+       notes, section 5).
+   * - R23
+     - (a) The start-up figure could not exceed 4.8 us, so a bias creeping over 10 us passed.
+       (b) A logic stimulus that dropped a coverage case passed. (c) The model's agreement
+       passed with Q / Cf alone.
+     - (a) The final current is each bias copy's mean at the end of a 9 us run, and the error
+       5 us after the ramp is printed. (b) An empty coverage count fails the logic bench. (c)
+       MODEL_FIX
+     - (a) ``startup`` bench: a made creep from 1 to 10 uA over 10 us gave 7.40 us and fails.
+       (b) ``tests/test_logic_bench.py`` runs the stimulus without its resets, which fails on
+       the reset count. It also found the VTEST switch closing a cycle early after a one-cycle
+       gap in the plate request, now mended (design notes, section 10). (c) MODEL_COVER
+   * - R24
+     - PEDESTAL_CASE
+     - PEDESTAL_FIX
+     - PEDESTAL_COVER
+   * - R25
+     - The ripple bench sampled the square at 0 to 30 ns of its period only, and its runner put
+       the header's parameters before the deck's own, so ``--at`` had no effect.
+     - RIPPLE_FIX
+     - RIPPLE_COVER
+   * - R26
+     - The model left out the acquisition switches' injection, the main part of the linearity
+       bench's nonlinearity.
+     - INJECTION_FIX
+     - INJECTION_COVER
+   * - R27
+     - Comments, figures and claims that no longer held.
+     - The reset dummy's AVDD path of 2.47 fF is named in R13 above. The filter bypass is given
+       as 115 to 367 Ohm, from a six-level sweep of the ``filter`` bench. ``make replay-check``
+       runs today's schedule (design notes, section 3). The datasheet gives each bench's lead
+       times and the third clock edge after RST_N. ``make sim`` says about one CPU minute, and
+       the README counts five targets. The model document, design notes and this table name the
+       run behind each figure they quote.
+     - Reading only.
