@@ -39,6 +39,18 @@ build/netlist/readout_core_full.spice: netlist/readout_core.spice build/netlist/
 	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
 	          -e '/^\.end$$/d' -e '/ cparasitic /d' $$file; done; } > $@
 
+# The drawn core's benches feed it as the channel does, from the bias generator and through
+# level shifters. These are bench parts there, since the core's configuration lists only drawn
+# cells, so their schematics are included by the decks with the .subckt lines restored.
+netlist: build/netlist/core_bench_parts.spice
+
+build/netlist/core_bench_parts.spice: build/netlist/bias_generator.spice build/netlist/level_shifter.spice
+	@mkdir -p $(@D)
+	{ echo "* bench parts of the drawn core's benches, written by make from the files below"; \
+	  for file in $^; do echo "* $$file"; \
+	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
+	          -e '/^\.end$$/d' $$file; done; } > $@
+
 # ----------------------------------------------------------------------------
 # Layout of the readout core
 # ----------------------------------------------------------------------------

@@ -3,13 +3,15 @@
 * ----------------------------------------------------------------------------
 
 .include ../netlist/readout_core.spice
-.include pair_drive_core.inc
+.include ../build/netlist/core_bench_parts.spice
+.include control.inc
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
 * ----------------------------------------------------------------------------
 
 vavdd     AVDD_SRC 0 {vdd}
+vdvdd     DVDD     0 {dvdd}
 ravdd     AVDD_SRC AVDD 0.5
 cavdd     AVDD 0 100n
 vvpre     VPRE_SRC 0 0.8
@@ -28,8 +30,8 @@ vhigh     HIGH 0 {vdd}
 .param hi={dvdd} edge=1n
 vtrack    TRACK_S 0 PWL(0 {hi} 100n {hi} {100n+edge} 0)
 vkeep     KEEP_S  0 {hi}
-xtrack    AVDD TRACK_S TRACK TRACKB core_control
-xkeep     AVDD KEEP_S  KEEP  KEEPB  core_control
+xtrack    DVDD AVDD TRACK_S TRACK TRACKB control
+xkeep     DVDD AVDD KEEP_S  KEEP  KEEPB  control
 
 vfilt_fixed FILT_FIXED 0 0.8
 vfilt_step  FILT_STEP  0 PWL(0 0.8 300n 0.8 350n 2.47)
@@ -44,8 +46,9 @@ vfilt_step  FILT_STEP  0 PWL(0 0.8 300n 0.8 350n 2.47)
 .subckt coupling_core AVDD FILT VPRE ABEF ABEFB AAFT AAFTB BBEF BBEFB BAFT BAFTB HIGH LOW
 cbusn BUSN 0 5p
 cbusp BUSP 0 5p
-ifoln IB_FOLN 0 7.5u
-ifolp IB_FOLP 0 7.5u
+xbias AVDD 0 IB_INT IB_CAS IB_FOLN IB_FOLP bias_generator
+xload_int IB_INT IB_INT AVDD AVDD sg13_hv_pmos w=10u l=2u
+xload_cas IB_CAS IB_CAS AVDD AVDD sg13_hv_pmos w=10u l=2u
 xcore AVDD 0 FILT VPRE BUSN BUSP IB_FOLN IB_FOLP
 + ABEF ABEFB AAFT AAFTB BBEF BBEFB BAFT BAFTB
 + HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH LOW HIGH readout_core

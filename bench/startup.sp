@@ -54,10 +54,11 @@ xzload_foln ZERO_FOLN  ZERO_FOLN  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 xzload_folp ZERO_FOLP  ZERO_FOLP  AVDD_UP AVDD_UP sg13_hv_pmos w=10u l=2u
 .ic v(xbias_zero.vn)=0 v(xbias_zero.vp)={vdd}
 
-* Trapezoidal integration with a 2 ns step limit. With the filter's C1 the ramp stopped on
-* "timestep too small" at a buffer input under gear integration at every corner, and without
-* the step limit at ff, 0 C.
-.options method=trap
+* Trapezoidal integration with a 2 ns step limit and a tight truncation error. With the filter's
+* C1 the ramp stopped on "timestep too small" at a buffer input under gear integration at every
+* corner, and without the step limit at ff, 0 C. With the default trtol it stopped there again at
+* fast_hot once the bias generator had no start-up path, which voided the planted fault's run.
+.options method=trap trtol=1
 .tran 10n {stop} 0 2n
 
 .control

@@ -423,7 +423,7 @@ the switches and the bus. The bow fits at each corner, so the switches carry no 
 The plan's block figures that no row of the specification judges are rows of the project's own
 in the channel configuration, under "Plan figures", and hold at every corner. The worst figure
 of each row at each corner is given in the following table, from ``signoff sim`` of each bench on
-this branch at 430bf4b. The slew row reads the rising and the falling step, and the rising one
+commit 430bf4b. The slew row reads the rising and the falling step, and the rising one
 is the smaller.
 
 .. list-table::
@@ -474,7 +474,7 @@ is the smaller.
      - 0.27
 
 The gain is lowest at 2.52 V at slow_cold and typical, and at 0.75 V at fast_hot. With the new
-fold-node bias the same benches on this branch at 430bf4b also gave an integrator phase margin of
+fold-node bias the same benches at commit 430bf4b also gave an integrator phase margin of
 83.5, 78.1 and 73.7 deg (slow_cold, typical, fast_hot), noise of 600.0 e at typical, power of
 3.112 mW at typical, a CDS output of 0.4986 and 0.4987 V at typical, a test-mode gain error of
 -0.63 % at worst at typical, a nonlinearity of 0.0124, 0.0249 and 0.0309 % FS (slow_cold,
@@ -535,7 +535,7 @@ final current of each bias
 copy is now its mean over the last 0.5 us of the 9 us run, 7.4 us after the AVDD ramp ends, and the
 settling time is the last time outside 2 % of it up to 8.5 us. The bench also prints the error
 5 us after the ramp (``limit_error_pct``), below 0.0001 % at the three corners. The planted fault of the
-start-up kick's gate still applies and gave 1000 us (startup, typical, on a copy of this branch at
+start-up kick's gate still applies and gave 1000 us (startup, typical, on a copy of the project at commit
 430bf4b). The run's cost is unchanged, 42 to 53 s of CPU.
 
 The failures below were met while making these rows, at typical.
@@ -622,7 +622,7 @@ others subtract. The figure is the held set's CDS change of largest size in ppm 
 the project's row allows at most 50 ppm at every corner. The cross couplings of the extracted
 core and the bench's figures are given in the following table. The first column is the array of
 commit 4c6ca09, the second the set columns with the tracks on their sides and no shield gaps, and
-the third the layout of this branch. The first array fails the row at every corner, which shows
+the third the layout of commit 75e3e83. The first array fails the row at every corner, which shows
 that the row can fail.
 
 .. list-table::
@@ -675,7 +675,7 @@ the direct couplings of the two kinds differ by 0.72 fF, and the bench's figure 
 difference is taken up by indirect paths, such as A-after through the after follower's nodes to
 B-after, that are of the same kind as the half's own. The gap lengths were therefore set on the
 bench's figure rather than on the extracted capacitances. DRC, LVS and the memory row on the new
-array pass (``signoff run signoff/core.toml`` on this branch at 75e3e83), and the memory row's
+array pass (``signoff run signoff/core.toml`` at commit 75e3e83), and the memory row's
 worst is -0.107 mV at fast_hot.
 
 6.2 A read and the other set's acquisition
@@ -761,7 +761,7 @@ table. The first is the broken case, which fails the row.
 The park lengthens the slot from 27 to 38 cycles, and the slots of successive channels on one bus
 must now start 370 ns apart. After the change the sequencer's bench agrees with its model in
 logic/ on every case, and the flow routes the sequencer with 6.669 ns of setup slack, 0.106 ns of
-hold slack and no violation (``signoff sim signoff/channel.toml logic flow`` on this branch at
+hold slack and no violation (``signoff sim signoff/channel.toml logic flow`` at commit
 db7084f).
 
 6.3 Cost
@@ -802,7 +802,7 @@ channel's buffers and shifters like every other control. The filter bypass opens
 the integrator reset 300 ns later, and both sets take their before sample at 1.6 us and track
 their after sample from 1.7 to 2.2 us, so the settling tail of the release is common to both.
 The frame grew from 2.1 to 2.9 us. All 20 mismatch samples converged at typical (``signoff sim
-signoff/channel.toml pedestal --corner typical -j 1``, this branch at commit 22d7c5d), and the
+signoff/channel.toml pedestal --corner typical -j 1``, commit 22d7c5d), and the
 row's figure is given in the table of section 7.4.
 
 The drawn core's memory bench (``core_memory.sp``) now uses the channel's own pair drive: each
@@ -825,7 +825,7 @@ or 40 ns. The bench took 0 to 30 ns and never 40 ns. It now takes 10 to 40 ns, w
 for 50 ns, and the order of the frames is chosen below.
 
 Between the grid phases the square was delayed against the frames (``ripple_delay``, VSS alone,
-``python3 -m measure.ripple_bench --supplies VSS`` on the fast_hot header, this branch at commit
+``python3 -m measure.ripple_bench --supplies VSS`` on the fast_hot header, commit
 3250240 with the old phases). Each run moves the four frames together, and the readout slot of
 a frame sits in the next frame, so the shift of the frames at 0, 10 and 20 ns belongs to a read
 10 ns later in phase. Their shifts are given in the following table, in mV.
@@ -937,7 +937,7 @@ row's figure by about -0.3 %, to about -0.15 %, and still pass. That case was no
 -----------------------------
 
 The figures of the changed and new rows are given in the following table, each from ``signoff
-sim`` of its bench on this branch (pedestal at commit 22d7c5d, the drawn core's memory at commit
+sim`` of its bench (pedestal at commit 22d7c5d, the drawn core's memory at commit
 22d7c5d, the model at commit 4cd5670, ripple at commit 25561b7). The pedestal row is judged
 at typical over its 20 mismatch samples, and it was run at the other two corners with the same
 samples (``--corner slow_cold,fast_hot -j 2``), where every sample converged too.
@@ -1067,13 +1067,31 @@ The failures below were met while mending these benches and adding the rows.
    * - ripple
      - With the frames at 10, 20, 30 and 40 ns in that order, the VSS shift at typical fell from
        0.80 to 0.59 mV for the same 20 ns sample, since that frame was read at 40 ns instead of
-       30 ns (``signoff sim signoff/channel.toml ripple --corner typical``, this branch).
+       30 ns (``signoff sim signoff/channel.toml ripple --corner typical``, commit 3250240 with the frames reordered).
      - The frames run at 20, 30, 40 and 10 ns, so the frame at 20 ns is read at 30 ns. The
        typical run then gave 0.80 mV again.
    * - ripple
      - The square offset by 2 ns from the 10 ns grid (frames at 12 to 42 ns) took 794 s of user
        time for the three runs at typical, against 757 s on the grid.
      - The square stays on the grid.
+   * - drawn core's benches
+     - In the same CI the drawn core's memory row failed with "bias_generator, level_shifter has
+       no layout yet", since the core's configuration had listed those two as cells without a
+       layout, and the coupling bench still included the bench drive that the memory bench had
+       given up.
+     - The two blocks are bench parts of the core's benches, written by make from their
+       schematics (``build/netlist/core_bench_parts.spice``) and included by both decks. The
+       coupling bench now feeds its cores from the bias generator and through shifters too.
+       ``signoff run signoff/core.toml`` then passed.
+   * - startup, planted fault
+     - In the first CI of the merged design (all three parts of the review repairs), the start-up
+       run of the planted fault (kick device gated off) stopped at fast_hot on "timestep too
+       small" at the integrator reset's buffer input during the AVDD ramp, so the fault was not
+       caught. A 1 ns step limit cured that run but stopped the healthy run at slow_cold the same
+       way.
+     - A truncation error tolerance of 1 (``trtol=1``) with the 2 ns limit. The healthy runs
+       settle in 0.157 to 0.160 us at the three corners as before, and the faulted runs print
+       1000 us at all three (``signoff sim ... startup`` on copies of the project).
 
 8. CPU of CI
 ============

@@ -35,22 +35,24 @@ The ten findings of the first review are listed in the following table.
      - Blocks nonlinearity and test gain
      - A reset bypass across the filter lets the integrator, held in reset, drive both caps of
        the acquiring set to its reset level. The caps never reset onto VREF.
-     - ``chain`` bench, its lag frame (``chain.lag_mv``)
+     - ``linearity`` bench, its lag frame, in the project's row ``image_lag`` (within 0.1 mV)
    * - R2
      - With cap bcs and VREF at its old pin limit the output reached 2.77 V, too close to AVDD
        at 3.0 V.
      - Blocks nonlinearity at a crossing
      - VREF is 0.8 V (0.75 to 0.85 V), so the top of the range is 2.52 V.
-     - Integrator gain against output level in the ``amplifier`` bench, and the ``linearity``
-       bench at the crossing ss, 0 C, 3.0 V, passives bcs, VREF 0.85 V in ``make crossings``.
+     - Integrator gain against output level in the ``amplifier`` bench, in the project's row
+       ``integrator_gain`` (at least 90 dB), and the ``linearity`` bench at the crossing ss,
+       0 C, 3.0 V, passives bcs, VREF 0.85 V in ``make crossings``.
    * - R3
      - Follower current too small for slew and bandwidth at slow_cold, so the precharge could
        end short.
      - Margin, may block memory error
      - Slew at least 15 V/us and unity-gain bandwidth at least 15 MHz at slow_cold, 200 uA per
        follower.
-     - ``settle`` bench prints slew and residue at the end of precharge, ``startup`` bench
-       prints the bias current at each corner
+     - ``settle`` bench prints slew and residue at the end of precharge, with the slew in the
+       project's row ``follower_slew`` (at least 15 V/us), and the ``startup`` bench prints the
+       bias current at each corner
    * - R4
      - The bias currents had no path into the integrator and the readout core.
      - Blocks the chain bench
@@ -75,8 +77,9 @@ The ten findings of the first review are listed in the following table.
      - Level shifters powered up at random with AVDD first, closing both test plate switches.
      - Power-up shorts
      - Each shifter falls to its reset state while DVDD is absent.
-     - ``startup`` bench prints the currents from VTEST and into the bus while DVDD is absent.
-       The shifter's block bench started its latch both ways.
+     - ``startup`` bench, the project's rows ``vtest_current_unpowered`` and
+       ``bus_current_unpowered`` (at most 1 nA each, mean currents while DVDD is absent). The
+       shifter's block bench started its latch both ways.
    * - R8
      - The CPU estimate was about three times too small.
      - CI over its time aim
@@ -88,8 +91,9 @@ The ten findings of the first review are listed in the following table.
      - Margin
      - Only the change of OTA gain is counted, and the follower's input capacitance change is
        held within 15 fF.
-     - ``linearity`` bench prints the deviation at the top of the range, and the follower's block
-       bench its input capacitance. The model's 2,000-frame linearity record draws the crossover
+     - ``linearity`` bench prints the deviation at the top of the range, and the ``stability``
+       bench the follower's input capacitance change, in the project's row
+       ``follower_input_change`` (at most 15 fF). The model's 2,000-frame linearity record draws the crossover
        step from 20 mismatch samples ("Model records", section 3).
    * - R10
      - Follower input reset onto VREF coupled one channel's signal into the others.
@@ -301,25 +305,48 @@ a broken circuit or a made input (design notes, sections 5 to 7).
        passed with Q / Cf alone.
      - (a) The final current is each bias copy's mean at the end of a 9 us run, and the error
        5 us after the ramp is printed. (b) An empty coverage count fails the logic bench. (c)
-       MODEL_FIX
+       Rows of the model against transistor figures of the same command: its departure from
+       Q / Cf against the frame's, its noise against the noise bench's deck, and its supply
+       coupling against the ripple bench's worst shift.
      - (a) ``startup`` bench: a made creep from 1 to 10 uA over 10 us gave 7.40 us and fails.
        (b) ``tests/test_logic_bench.py`` runs the stimulus without its resets, which fails on
        the reset count. It also found the VTEST switch closing a cycle early after a one-cycle
-       gap in the plate request, now mended (design notes, section 10). (c) MODEL_COVER
+       gap in the plate request, now mended (design notes, section 10). (c) Rows
+       ``model_departure`` (within 0.2 %), ``model_noise`` (within 5 %) and
+       ``model_supply_coupling`` (ratio 0.5 to 2), each failed once with one model term taken
+       three times over (design notes, section 7.4). The model accounts for about -0.11 % of
+       the frame's -0.23 to -0.26 % departure, and the rest is not found.
    * - R24
-     - PEDESTAL_CASE
-     - PEDESTAL_FIX
-     - PEDESTAL_COVER
+     - The pedestal bench drove the core from a 0.8 V source through 100 Ohm, and the drawn
+       core's memory bench switched both halves of each T-gate at one instant from an ideal
+       7.5 uA bias.
+     - The pedestal bench drives the core from the charge integrator at 2 pF and the filter at
+       BW 0, from their schematics, with every control through the channel's buffers and
+       shifters. The drawn core's memory bench is the channel's memory deck, with the bias
+       generator and shifters listed as schematic cells of the core's configuration.
+     - Rows ``ab_pedestal`` (20 samples, all converged, -0.25 to 0.24 mV over the three
+       corners) and the core's ``memory_error`` (-0.003 to 0.025 mV), which failed at 2.06 mV
+       with the bias generator of the core under test left unpowered (design notes, section
+       7.4).
    * - R25
      - The ripple bench sampled the square at 0 to 30 ns of its period only, and its runner put
        the header's parameters before the deck's own, so ``--at`` had no effect.
-     - RIPPLE_FIX
-     - RIPPLE_COVER
+     - The judged frames take 20, 30, 40 and 10 ns, which with the half-period sign flip covers
+       the period in 10 ns steps, the ripple window opens later, and the runner puts the
+       header after the deck's parameters. A 21-phase scan of VSS at fast_hot found at most
+       0.10 mV above the grid (1.14 mV at 22 ns). The read phase was not scanned apart from
+       the sample's, so the bound is not shown, and the item stands on the pending list.
+     - ``supply_ripple`` row, worst 1.046 mV on VSS at fast_hot, and a test that runs ngspice
+       on a deck whose header sets a parameter (design notes, section 7.2).
    * - R26
      - The model left out the acquisition switches' injection, the main part of the linearity
        bench's nonlinearity.
-     - INJECTION_FIX
-     - INJECTION_COVER
+     - The model takes each acquisition switch's level-dependent step from a block deck like the
+       injection bench's, at the corner.
+     - The model's nonlinearity is 0.0101 % FS at typical against the linearity bench's
+       0.0239 % FS (design notes, section 7.3). The rest of the difference is not found, and CI
+       does not compare the two, so the item stands on the pending list. The linearity record
+       was run again with the step (document "Model records").
    * - R27
      - Comments, figures and claims that no longer held.
      - The reset dummy's AVDD path of 2.47 fF is named in R13 above. The filter bypass is given

@@ -146,7 +146,7 @@ the 1 pF pixel source, the 1.5 pF test cap and the 5 pF bus load) are constants 
 
 The model's figures at each corner are given in the following table, from the runs
 ``signoff sim signoff/channel.toml model --corner typical`` and ``--corner slow_cold,fast_hot -j 1``
-on this branch at commit 4cd5670. The transistor frame is the chain bench's first frame, 1 pC on
+at commit 4cd5670. The transistor frame is the chain bench's first frame, 1 pC on
 set A at 2 pF, and the noise bench's deck runs in the same command.
 
 .. list-table::

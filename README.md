@@ -131,6 +131,6 @@ its reason. CI prints it.
 | model/ | the channel model's equations, its parameter file and the records' draws |
 | measure/ | figures from bench data files, the sequencer's power and flow figures, the model's and the ripple bench's command runs |
 | scripts/ | CPU report, crossings run, model records, README results table, datasheet plots |
-| signoff/ | configurations, locked limits, pending list |
+| signoff/ | configurations, locked limits, the project's own rows (`signoff/own/`), pending list |
 | doc/ | datasheet and its plots, design review table, design notes, crossings, model and its records, layout picture |
-| tests/ | tests of the measurement code, scripts and recorder, planted faults |
+| tests/ | tests of the measurement code, scripts and recorder, planted faults, and the broken cases that show each row failing (`tests/cases/`) |
