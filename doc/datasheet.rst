@@ -205,7 +205,7 @@ IRST fall to the SBEF fall is then 5 tau_total plus the 300 ns by which the inte
 outlasts the bypass, rounded up to the 10 ns clock.
 
 The delay for every CF code and BW setting is given in the following table. It comes from
-``make datasheet-plots`` (``scripts/plot_timing.py``) at commit 16646cc, schematic with the
+``make datasheet-plots`` (``scripts/plot_timing.py``) at commit 23770a7, schematic with the
 readout core extracted.
 
 .. list-table::
@@ -220,22 +220,22 @@ readout core extracted.
      - BW 3 (us)
    * - 1
      - 133
-     - 9.31
-     - 10.86
-     - 13.96
-     - 20.14
+     - 9.32
+     - 10.87
+     - 13.98
+     - 20.16
    * - 2
      - 267
      - 5.83
      - 7.39
      - 10.51
-     - 16.70
+     - 16.71
    * - 3
      - 400
      - 4.68
      - 6.25
      - 9.37
-     - 15.56
+     - 15.57
    * - 4
      - 533
      - 4.10
@@ -258,14 +258,14 @@ readout core extracted.
      - 933
      - 3.36
      - 4.93
-     - 8.05
-     - 14.25
+     - 8.06
+     - 14.26
    * - 8
      - 1067
-     - 3.22
+     - 3.23
      - 4.80
-     - 7.92
-     - 14.12
+     - 7.93
+     - 14.13
    * - 9
      - 1200
      - 3.13
@@ -276,14 +276,14 @@ readout core extracted.
      - 1333
      - 3.05
      - 4.63
-     - 7.75
-     - 13.95
+     - 7.76
+     - 13.96
    * - 11
      - 1467
      - 2.99
-     - 4.56
+     - 4.57
      - 7.69
-     - 13.89
+     - 13.90
    * - 12
      - 1600
      - 2.94
@@ -304,7 +304,7 @@ readout core extracted.
      - 13.76
    * - 15
      - 2000
-     - 2.82
+     - 2.83
      - 4.40
      - 7.53
      - 13.73
@@ -406,7 +406,7 @@ The start-up bench (``bench/startup.sp``) runs the sequence in the following tab
 RST_N clears every register at once and holds the switches in the reset state above. CLK must
 run before RST_N rises, and the first IRST rise should follow at least three cycles after
 (300 ns in the benches). The figures of the start-up bench are given in the following table.
-They come from the start-up runs of the clean-clone CI of commit 99f0f00.
+They come from the start-up runs of the clean-clone CI of commit 23770a7.
 
 .. list-table::
    :header-rows: 1
@@ -418,31 +418,31 @@ They come from the start-up runs of the clean-clone CI of commit 99f0f00.
      - fast_hot
    * - Bias within 2 % after the AVDD ramp ends
      - 0 us
-     - 0.025 us
+     - 0.024 us
      - 0 us
    * - Bias within 2 % from zero current, AVDD up
-     - 0.159 us
-     - 0.159 us
+     - 0.158 us
+     - 0.160 us
      - 0.157 us
    * - Bias current
      - 10.02 uA
      - 8.18 uA
      - 13.62 uA
    * - AVDD current, DVDD absent
-     - 0.889 mA
-     - 0.724 mA
-     - 1.212 mA
-   * - VTEST current, DVDD absent, VTEST at 2.8 V
-     - 0.45 pA
-     - 0.39 pA
-     - 0.39 pA
-   * - Bus current, DVDD absent
-     - 3.0 pA
-     - 5.1 pA
-     - 3.2 pA
+     - 0.890 mA
+     - 0.725 mA
+     - 1.213 mA
+   * - VTEST current, DVDD absent, VTEST at 2.8 V, mean over 2 to 5.9 us
+     - 19 pA
+     - 22 pA
+     - 18 pA
+   * - Bus current, DVDD absent, mean over 2 to 5.9 us
+     - 6.2 pA
+     - 1.8 pA
+     - 271 pA
 
 The VTEST and bus currents show that the plate switches and bus switches stay open without
-DVDD. The level shifters were also run at the crossings of the corners (``doc/crossings.rst``).
+DVDD. Each is held to at most 1 nA by a row of the project's own. The level shifters were also run at the crossings of the corners (``doc/crossings.rst``).
 
 4. Test mode and two-point calibration
 ======================================
@@ -477,17 +477,17 @@ The accuracy of the two figures is limited as follows.
   of cap_cmim moves by 0.9 to 1.1 times over the kit's corners, and this error is common to
   the channels of a die. The procedure therefore equalizes the channels, and an absolute charge
   gain needs one reference such as a flat field. Before calibration the ratio is within 3 % of
-  1.5 pF / Cf by specification, -0.86 % at worst (testgain bench, slow_cold, clean-clone CI of
-  commit 99f0f00).
+  1.5 pF / Cf by specification, -0.80 % at worst (testgain bench, slow_cold, clean-clone CI of
+  commit 23770a7).
 - dV enters G directly, so VTEST - VREF must be measured at the pins with one meter, and
   VREF must not drift between the frames of the two levels.
 - The after sample's shortfall enters G directly. With the CDS interval equal to the wait of
   section 2.2 (5 tau_total) the shortfall is exp(-5), 0.67 %, and it is exp(-7), 0.09 %, at
   7 tau_total. The testgain bench prints the shortfall of each code as ``residue_mv``.
-- Noise adds 1.4 x sigma / sqrt(N) to D2 - D1, with sigma = 618 e x q / 133 fF = 0.74 mV at
+- Noise adds 1.4 x sigma / sqrt(N) to D2 - D1, with sigma = 600 e x q / 133 fF = 0.72 mV at
   code 1, BW 3 and a 20 us interval (section 6). It is about 0.12 % / sqrt(N) of G for the
   levels above.
-- Nonlinearity bends the line between the two points by at most 0.029 % of full scale at
+- Nonlinearity bends the line between the two points by at most 0.034 % of full scale at
   2 pF (section 5).
 - O includes the reset pedestal and the plate switch charge that reaches IN. Since the plate is
   driven to VREF at the end of its step, its switches' charge should go to the VREF and VTEST
@@ -500,7 +500,7 @@ The accuracy of the two figures is limited as follows.
 The following table gives each row of the specification with its worst figure over the
 corners typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, passives wcs, DVDD 1.08 V) and
 fast_hot (ff, 3.6 V, 85 C, passives bcs, DVDD 1.32 V). The figures come from the clean-clone CI
-of commit 99f0f00 (``make check`` on 8 cores). Every channel bench simulates the extracted
+of commit 23770a7 (``make check`` on 8 cores). Every channel bench simulates the extracted
 readout core with the other blocks from their schematics. The stability bench takes the
 follower from its schematic, and the model row compares the model with a whole-channel frame
 of the same netlist. The sequencer's bench and flow run once, with no analog corner, so their
@@ -520,21 +520,21 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - Netlist
    * - CDS output for 1 pC at 2 pF, both sets
      - 0.485 to 0.515
-     - 0.49854
+     - 0.49864
      - V
      - typical
      - chain
      - schematic, core extracted
    * - Same, every corner
      - 0.42 to 0.58
-     - 0.55359
+     - 0.5537
      - V
      - fast_hot
      - chain
      - schematic, core extracted
    * - Charge-gain nonlinearity, 0 to 3 pC at 2 pF
      - at most 0.2
-     - 0.028767
+     - 0.033349
      - % FS
      - fast_hot
      - linearity
@@ -555,42 +555,42 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - schematic, core extracted
    * - Input noise at 133 fF, BW 3, 20 us CDS (.noise estimate with CDS weighting)
      - at most 700
-     - 618.18
+     - 599.98
      - e rms
      - typical
      - noise
      - schematic, core extracted
    * - Power, both supplies, with the sequencer from its gate-level power frame
      - at most 3.6
-     - 3.1092
+     - 3.1224
      - mW
      - typical
      - power
      - schematic, core extracted
    * - CDS shift under 20 mV, 10 MHz square ripple on each supply
      - -2 to 2
-     - 1.0437
+     - 1.0885
      - mV
      - fast_hot
      - ripple
      - schematic, core extracted
    * - Test-mode gain against 1.5 pF / Cf, every code, before calibration
      - -3 to 3
-     - -0.85879
+     - -0.79876
      - %
      - slow_cold
      - testgain
      - schematic, core extracted
    * - A-to-B pedestal difference, 20 mismatch samples, before calibration (stretch)
      - -3 to 3
-     - -0.1814
+     - -0.2252
      - mV
-     - typical, sample 1
+     - typical, sample 14
      - pedestal
      - schematic, core extracted
    * - Integrator phase margin, every Cf and in reset
      - at least 60
-     - 79.521
+     - 73.735
      - deg
      - fast_hot
      - stability
@@ -604,16 +604,16 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - schematic
    * - Bias within 2 % after the supply ramp
      - at most 5
-     - 0.159
+     - 0.15969
      - us
      - slow_cold
      - startup
      - schematic, core extracted
    * - Model against transistors, CDS output for 1 pC at 2 pF
      - -1 to 1
-     - 0.10968
+     - 0.16888
      - %
-     - typical
+     - fast_hot
      - model
      - model against schematic, core extracted
    * - Sequencer bench failures against its model
@@ -632,14 +632,14 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - RTL
    * - Sequencer setup slack, slow and fast corners, 5 % derate
      - at least 0
-     - 6.714
+     - 6.713
      - ns
      - slow Liberty corner
      - flow
      - routed sequencer
    * - Sequencer hold slack, slow and fast corners, 5 % derate
      - at least 0
-     - 0.105
+     - 0.102
      - ns
      - fast Liberty corner
      - flow
@@ -653,25 +653,118 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - routed sequencer
    * - Memory error on the drawn core alone
      - -1 to 1
-     - -0.106
+     - 0.0255
      - mV
      - fast_hot
      - core_memory
      - extracted layout
 
 Both configurations ended in SIGNOFF PASS, and the four planted faults were caught. The power
-figure holds 2.7455 mW drawn from the supplies by the deck and 0.3637 mW for the sequencer from
+figure holds 2.7488 mW drawn from the supplies by the deck and 0.3737 mW for the sequencer from
 OpenSTA's report on its gate-level run of the same frame, without a clock tree. The CI run took
-612 s of wall time and 70.7 minutes of CPU for all that ``make check`` ran.
+1,108 s of wall time, with ``make datasheet-plots`` sharing the machine, and 110.2 minutes of
+CPU for all that ``make check`` ran.
 
-The ripple row is met on every supply. VSS moved the CDS output by at most 1.04 mV (fast_hot),
-AVDD by at most 0.69 mV and DVDD by at most 0.26 mV in the same run. The model's CDS output was
-0.499233 V at typical against 0.498686 V from the transistors.
+The ripple row is met on every supply. VSS moved the CDS output by at most 1.09 mV (fast_hot),
+AVDD by at most 0.68 mV and DVDD by at most 0.23 mV in the same run. The model's CDS output was
+0.499472 V at typical against 0.498690 V from the transistors.
 
-Runs of ``make datasheet-plots`` at commit 16646cc repeat three of the figures at typical
-outside CI. Its sources for the benches are those of commit 05e5064. The noise bench gave
-618.2 e, the settle bench 193.5 and 193.8 ns, and the linearity bench 0.0239 % FS, with a gain
-of 0.4986 V/pC and set B 0.091 mV below set A.
+The rows of the project's own, which hold the plan's block figures, the couplings between the
+sample sets and the model's parts against transistor figures, are given in the following table
+from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 8 11 11 13
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Unit
+     - Corner
+     - Bench
+     - Netlist
+   * - CDS of a zero-charge frame at 133 fF acquired while the other set reads full scale, minus while it reads zero
+     - -0.12 to 0.12
+     - 0.0067028
+     - mV
+     - fast_hot
+     - read_coupling
+     - schematic, core extracted
+   * - Integrator amplifier open-loop gain at outputs from 0.75 to 2.52 V
+     - at least 90
+     - 92.5
+     - dB
+     - slow_cold
+     - amplifier
+     - schematic
+   * - Precharge follower slew on the bus, rising and falling
+     - at least 15
+     - 16.438
+     - V/us
+     - slow_cold
+     - settle
+     - schematic, core extracted
+   * - Precharge follower input capacitance change from 0.75 to 2.52 V
+     - at most 15
+     - 9.3804
+     - fF
+     - fast_hot
+     - stability
+     - schematic
+   * - Read of a zero frame after a full-scale frame minus after a zero frame
+     - -0.1 to 0.1
+     - 0.0017476
+     - mV
+     - fast_hot
+     - linearity
+     - schematic, core extracted
+   * - Mean VTEST current with AVDD up and DVDD absent
+     - at most 1
+     - 0.021562
+     - nA
+     - slow_cold
+     - startup
+     - schematic, core extracted
+   * - Mean current into both bus lines with AVDD up and DVDD absent
+     - at most 1
+     - 0.27134
+     - nA
+     - fast_hot
+     - startup
+     - schematic, core extracted
+   * - Model's departure from Q / Cf less the transistor frame's, 1 pC at 2 pF
+     - -0.2 to 0.2
+     - 0.16845
+     - %
+     - fast_hot
+     - model
+     - model against schematic, core extracted
+   * - Model's input noise against the noise bench's deck at the same corner, 133 fF, BW 3, 20 us
+     - -5 to 5
+     - -0.39994
+     - %
+     - slow_cold
+     - model
+     - model against schematic, core extracted
+   * - Model's supply coupling over the ripple bench's worst shift on the same supply, AVDD and VSS
+     - 0.5 to 2
+     - 1.495
+     - ratio
+     - typical
+     - ripple
+     - model against schematic, core extracted
+   * - Held set's CDS change for a 1.67 V swing of either cap of the other set, followers in reset
+     - -50 to 50
+     - 6.0841
+     - ppm
+     - fast_hot
+     - coupling
+     - extracted layout
+
+Runs of ``make datasheet-plots`` at commit 23770a7 repeat three of the figures at typical
+outside CI. The noise bench gave 600.0 e, the settle bench 193.5 and 193.8 ns, and the
+linearity bench 0.0286 % FS, with a gain of 0.4987 V/pC and set B 0.009 mV above set A.
 
 .. image:: linearity_residual.png
    :alt: deviation of each linearity frame from the fitted line, typical
@@ -684,7 +777,7 @@ The noise bench holds the acquisition path in its after-tracking state, weights 
 cap's spectrum for the CDS interval and adds the readout term 2kT / 15 pF. Charge gain is taken
 from the transfer at 1 kHz. All figures below are at typical, BW 3 and a 20 us CDS interval,
 schematic with the readout core extracted, from ``make datasheet-plots``
-(``scripts/plot_noise.py``) at commit 16646cc. Only the point at 30 pF and code 1 is a row of
+(``scripts/plot_noise.py``) at commit 23770a7. Only the point at 30 pF and code 1 is a row of
 the specification.
 
 The input noise against the line capacitance, for five CF codes, is given in the following
@@ -701,41 +794,41 @@ table in e rms.
      - 1067 fF
      - 2000 fF
    * - 10
-     - 318
-     - 334
-     - 356
-     - 416
-     - 570
+     - 312
+     - 328
+     - 350
+     - 412
+     - 567
    * - 20
-     - 468
-     - 498
-     - 524
-     - 573
-     - 695
+     - 456
+     - 487
+     - 514
+     - 564
+     - 687
    * - 30
-     - 618
-     - 667
-     - 704
-     - 750
-     - 851
+     - 600
+     - 650
+     - 688
+     - 736
+     - 838
    * - 40
-     - 762
-     - 834
-     - 884
-     - 935
-     - 1023
+     - 737
+     - 811
+     - 863
+     - 915
+     - 1005
    * - 50
-     - 898
-     - 995
-     - 1063
-     - 1120
-     - 1203
+     - 867
+     - 966
+     - 1036
+     - 1095
+     - 1180
    * - 60
-     - 1027
-     - 1150
-     - 1238
-     - 1306
-     - 1387
+     - 990
+     - 1116
+     - 1206
+     - 1275
+     - 1358
 
 The noise for every CF code on the 30 pF line is given in the following table. The acquisition
 part is the CDS-weighted spectrum alone, and the total adds the readout term, which grows with
@@ -752,78 +845,78 @@ Cf because it is referred through a smaller charge gain.
      - Readout (e rms)
    * - 1
      - 133
-     - 618.2
-     - 617.9
+     - 600.0
+     - 599.7
      - 19.6
    * - 2
      - 267
-     - 667.3
-     - 666.2
-     - 39.3
+     - 650.4
+     - 649.2
+     - 39.2
    * - 3
      - 400
-     - 691.0
-     - 688.5
+     - 673.6
+     - 671.1
      - 58.8
    * - 4
      - 533
-     - 704.0
-     - 699.6
+     - 688.1
+     - 683.6
      - 78.3
    * - 5
      - 667
-     - 716.1
-     - 709.3
+     - 700.5
+     - 693.7
      - 97.8
    * - 6
      - 800
-     - 738.7
-     - 729.3
-     - 117.5
+     - 714.6
+     - 704.9
+     - 117.4
    * - 7
      - 933
-     - 738.7
-     - 725.9
+     - 723.7
+     - 710.6
      - 137.0
    * - 8
      - 1067
-     - 750.5
-     - 733.9
+     - 735.7
+     - 718.9
      - 156.7
    * - 9
      - 1200
-     - 762.7
-     - 742.0
+     - 748.2
+     - 727.1
      - 176.2
    * - 10
      - 1333
-     - 775.6
-     - 750.5
-     - 195.9
+     - 761.4
+     - 735.8
+     - 195.8
    * - 11
      - 1467
-     - 789.2
-     - 759.3
+     - 775.3
+     - 744.8
      - 215.4
    * - 12
      - 1600
-     - 803.9
-     - 768.8
-     - 234.9
+     - 790.3
+     - 754.6
+     - 234.8
    * - 13
      - 1733
-     - 818.7
-     - 778.2
+     - 805.3
+     - 764.0
      - 254.4
    * - 14
      - 1867
-     - 834.7
-     - 788.4
-     - 274.1
+     - 821.5
+     - 774.5
+     - 274.0
    * - 15
      - 2000
-     - 851.3
-     - 799.0
+     - 838.4
+     - 785.3
      - 293.6
 
 .. image:: noise.png
@@ -834,10 +927,9 @@ Cf because it is referred through a smaller charge gain.
 
 Each plot in this datasheet is written by the script in the following table, which runs its
 own bench through ``signoff sim`` and reads that run's output. ``make datasheet-plots`` runs
-them all outside CI. At commit 16646cc, whose benches and design are those of commit 05e5064,
-the four scripts ran with four jobs in 4.7 minutes of wall time and 8.6 CPU minutes
-(``/usr/bin/time``, user and system time of the scripts and their children, netlists and
-records already built).
+them all outside CI. At commit 23770a7 the four scripts ran with two jobs in 13.0 minutes of
+wall time and 11.6 CPU minutes (``/usr/bin/time``, user and system time of the scripts and their
+children, netlists and records already built), while a CI run shared the machine.
 
 .. list-table::
    :header-rows: 1

@@ -1175,6 +1175,54 @@ In the CI of commit 99f0f00 the longest single run took 454 s of analysis time (
 slow_cold), and the whole of CI 612 s of wall time. Alone on the machine, the three ripple runs
 at typical took 200, 163 and 263 s.
 
+The review repairs of the document "Readout channel design review", section 5, raised the CPU of
+``make check`` to 103.1 minutes in the first clean-clone CI of the merged design and to 110.2
+minutes in the clean-clone CI of commit 23770a7, which ran while ``make datasheet-plots`` shared
+the machine. That is 10 minutes over the plan's line for the signed-off channel and its repairs.
+The analysis times of that run, summed over each bench's corners and samples, are given in the
+following table. They are inflated by the shared machine (1,108 s of wall time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Bench
+     - Commit 23770a7
+     - Change
+   * - ripple
+     - 87.8 min
+     - Four phases 10 ns apart, the window opened later, and the model's path deck
+   * - linearity
+     - 20.8 min
+     - None beyond the design
+   * - pedestal
+     - 15.3 min
+     - Integrator and filter from their schematics in place of a source
+   * - testgain
+     - 15.0 min
+     - None beyond the design
+   * - memory, channel and drawn core
+     - 7.8 min
+     - The drawn core's bench with the bias generator and shifters
+   * - read_coupling
+     - 7.1 min
+     - New, two channels over 34 us
+   * - chain, model, startup, settle, power, stability, noise, amplifier, coupling
+     - 13.2 min
+     - The model runs the noise deck, the amplifier and coupling benches are new
+   * - planted faults
+     - 2.6 min
+     -
+   * - all ngspice runs
+     - 165.8 min
+     -
+   * - CPU of ``make check``
+     - 110.2 min
+     - rusage of the CI script's children, user and system
+
+The ripple bench remains the largest part. Its longest run took 662 s of analysis time on the
+shared machine and about 355 s alone (VSS, slow_cold and fast_hot).
+
 9. Model
 ========
 

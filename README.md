@@ -28,44 +28,61 @@ electrical table and the noise against input capacitance and feedback code.
 
 ## Results
 
-The table below was made by `scripts/results_table.py` from the limits files and the
-`spec/values.csv` files of `make check` in a clean clone of commit 99f0f00 (`.ci/run`, 8 cores).
-It gives each row's worst figure over the corners typical (tt, 3.3 V, 27 C), slow_cold (ss,
-3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C), the corner where it falls and its margin to the
-nearest limit. Every channel bench simulates the extracted readout_core with the other blocks
-from their schematics, which signoff labels "schematic". The sequencer's rows come from command
-benches that no analog corner bears on (Icarus, and the flow's own slow and fast corners), which
-signoff files under typical and labels "configured". The last row is the drawn core alone
-(`signoff/core.toml`).
+The table below was made by `scripts/results_table.py` from the limits files, the project's own
+rows (`signoff/own/`) and the `spec/values.csv` files of `make check` in a clean clone of commit
+23770a7 (`.ci/run`, 8 cores). It gives each row's worst figure over the corners typical (tt,
+3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C), the corner where it
+falls and its margin to the nearest limit. Every channel bench simulates the extracted
+readout_core with the other blocks from their schematics, which signoff labels "schematic". The
+sequencer's rows come from command benches that no analog corner bears on (Icarus, and the
+flow's own slow and fast corners), which signoff files under typical and labels "configured".
+The rows after the sequencer's are the project's own, which hold the plan's block figures, the
+couplings between the sample sets and the model's parts against transistor figures. The last
+two rows are the drawn core alone (`signoff/core.toml`).
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Charge-gain nonlinearity, 0 to 3 pC at the 2 pF setting, extracted core | at most 0.2 | 0.028767 | % FS | fast_hot | 0.1712 | schematic |
+| Charge-gain nonlinearity, 0 to 3 pC at the 2 pF setting, extracted core | at most 0.2 | 0.033349 | % FS | fast_hot | 0.1667 | schematic |
 | Read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | 0.0254 | mV | fast_hot | 0.9746 | schematic |
 | Bus within 1 mV of its final value after a 1.5 V step | at most 250 | 194.94 | ns | slow_cold | 55.06 | schematic |
-| Input noise at 133 fF, slowest filter, 20 us CDS interval (.noise estimate with CDS weighting) | at most 700 | 618.18 | e rms | typical | 81.82 | schematic |
-| Power per channel, both supplies | at most 3.6 | 3.1092 | mW | typical | 0.4908 | schematic |
-| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn | at least -2, at most 2 | 1.0437 | mV | fast_hot | 0.9563 | schematic |
-| Test-mode gain against 1.5 pF over Cf, every Cf setting, before calibration | at least -3, at most 3 | -0.85879 | % | slow_cold | 2.141 | schematic |
-| A-to-B pedestal difference over the fixed-seed mismatch run, before calibration | at least -3, at most 3 | -0.1814 | mV | typical sample 1 | 2.819 | schematic |
-| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets | at least 0.485, at most 0.515 | 0.49854 | V | typical | 0.01354 | schematic |
-| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets, every corner | at least 0.42, at most 0.58 | 0.55359 | V | fast_hot | 0.02641 | schematic |
-| Integrator loop phase margin, every Cf setting and in reset | at least 60 | 79.521 | deg | fast_hot | 19.52 | schematic |
+| Input noise at 133 fF, slowest filter, 20 us CDS interval (.noise estimate with CDS weighting) | at most 700 | 599.98 | e rms | typical | 100 | schematic |
+| Power per channel, both supplies | at most 3.6 | 3.1224 | mW | typical | 0.4776 | schematic |
+| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn | at least -2, at most 2 | 1.0885 | mV | fast_hot | 0.9115 | schematic |
+| Test-mode gain against 1.5 pF over Cf, every Cf setting, before calibration | at least -3, at most 3 | -0.79876 | % | slow_cold | 2.201 | schematic |
+| A-to-B pedestal difference over the fixed-seed mismatch run, before calibration | at least -3, at most 3 | -0.2252 | mV | typical sample 14 | 2.775 | schematic |
+| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets | at least 0.485, at most 0.515 | 0.49864 | V | typical | 0.01364 | schematic |
+| Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets, every corner | at least 0.42, at most 0.58 | 0.5537 | V | fast_hot | 0.0263 | schematic |
+| Integrator loop phase margin, every Cf setting and in reset | at least 60 | 73.735 | deg | fast_hot | 13.74 | schematic |
 | Precharge follower phase margin, with and without the bus | at least 60 | 74.857 | deg | fast_hot | 14.86 | schematic |
-| Bias current within 2 % of its final value after the supply ramp ends | at most 5 | 0.159 | us | slow_cold | 4.841 | schematic |
-| Model against transistors, CDS output for 1 pC at 2 pF | at least -1, at most 1 | 0.10968 | % | typical | 0.8903 | schematic |
+| Bias current within 2 % of its final value after the supply ramp ends | at most 5 | 0.15969 | us | slow_cold | 4.84 | schematic |
+| Model against transistors, CDS output for 1 pC at 2 pF | at least -1, at most 1 | 0.16888 | % | fast_hot | 0.8311 | schematic |
 | Self-checking sequencer bench against its model | at most 0 | 0 | failures | typical | 0 | configured |
 | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | typical | 0 | configured |
-| Sequencer setup slack at the slow and fast corners with a 5 % derate | at least 0 | 6.714 | ns | typical | 6.714 | configured |
-| Sequencer hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.105 | ns | typical | 0.105 | configured |
+| Sequencer setup slack at the slow and fast corners with a 5 % derate | at least 0 | 6.713 | ns | typical | 6.713 | configured |
+| Sequencer hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.102 | ns | typical | 0.102 | configured |
 | Sequencer routed by the kit's stock OpenROAD flow | at most 0 | 0 | violations | typical | 0 | configured |
-| Extracted core: read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | -0.106 | mV | fast_hot | 0.894 | layout |
+| CDS of a zero-charge frame at 133 fF acquired while the other set reads full scale, minus while it reads zero | at least -0.12, at most 0.12 | 0.0067028 | mV | fast_hot | 0.1133 | schematic |
+| Integrator amplifier open-loop gain at outputs from 0.75 to 2.52 V | at least 90 | 92.5 | dB | slow_cold | 2.5 | schematic |
+| Precharge follower slew on the bus, rising and falling | at least 15 | 16.438 | V/us | slow_cold | 1.438 | schematic |
+| Precharge follower input capacitance change from 0.75 to 2.52 V | at most 15 | 9.3804 | fF | fast_hot | 5.62 | schematic |
+| Read of a zero frame after a full-scale frame minus after a zero frame | at least -0.1, at most 0.1 | 0.0017476 | mV | fast_hot | 0.09825 | schematic |
+| Mean VTEST current with AVDD up and DVDD absent | at most 1 | 0.021562 | nA | slow_cold | 0.9784 | schematic |
+| Mean current into both bus lines with AVDD up and DVDD absent | at most 1 | 0.27134 | nA | fast_hot | 0.7287 | schematic |
+| Model's departure from Q / Cf less the transistor frame's, 1 pC at 2 pF | at least -0.2, at most 0.2 | 0.16845 | % | fast_hot | 0.03155 | schematic |
+| Model's input noise against the noise bench's deck at the same corner, 133 fF, BW 3, 20 us | at least -5, at most 5 | -0.39994 | % | slow_cold | 4.6 | schematic |
+| Model's supply coupling over the ripple bench's worst shift on the same supply, AVDD and VSS | at least 0.5, at most 2 | 1.495 | ratio | typical | 0.505 | schematic |
+| Extracted core: read value after a previous channel at 1.5 V minus after one at 0 V | at least -1, at most 1 | 0.0255 | mV | fast_hot | 0.9745 | layout |
+| Held set's CDS change for a 1.67 V swing of either cap of the other set, followers in reset | at least -50, at most 50 | 6.0841 | ppm | fast_hot | 43.92 | layout |
 
-Both configurations ended in SIGNOFF PASS, with nothing on the pending list, and the four planted
-faults were caught. The run took 612 s of wall time and 70.7 minutes of CPU for all that
-`make check` ran. The ngspice runs' analysis times, which are elapsed times, added up to 102.4
-minutes, and the longest single run took 454 s. Outside CI, `make crossings` ran the block
-benches at the plan's crossings of the corners (`doc/crossings.rst`).
+Both configurations ended in SIGNOFF PASS and the four planted faults were caught. The pending
+list holds the drawn integrator, which is not built yet, and two items that no row fails: the
+ripple phases between the bench's 10 ns grid, and the part of the linearity bench's
+nonlinearity that the model does not account for. The run took 1,108 s of wall time, with
+`make datasheet-plots` sharing the machine, and 110.2 minutes of CPU for all that `make check`
+ran. The ngspice runs' analysis times, which are elapsed times, added up to 165.8 minutes.
+Outside CI, `make crossings` ran the block benches at the plan's crossings of the corners
+(`doc/crossings.rst`), on the design before the review repairs of the document "Readout
+channel design review", section 5.
 
 ## Use
 
