@@ -15,7 +15,7 @@ from scipy import optimize
 
 from measure.figures import MeasureError, column, noise_figures, read_table
 from measure import model_decks as decks
-from measure import ngspice_log
+from measure import command_deck, ngspice_log
 from model import equations, parameters as parameter_file
 from model.equations import ModelError
 
@@ -44,10 +44,6 @@ READOUT_F       = 15e-12
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
 VALUE_LINE = re.compile(r"^(block|frame) (\w+) (\S+) = (.*)$")
-INCLUDE    = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
-SUBCKT     = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
-CONTROL    = re.compile(r"^\.control\s*$", re.I | re.M)
-OPTION     = re.compile(r"^\.options?\s.*$", re.I | re.M)
 NONLINEARITY_LINE = re.compile(r"^nonlinearity_pct = (\S+)\s*$", re.M)
 
 
@@ -140,33 +136,14 @@ def driven_channel(folder):
 
 
 def bench_deck(path, header, netlist):
-    """A bench deck of the project on the corner's header and netlist, for a run of its own.
-
-    An include whose every subcircuit the netlist holds is dropped, since the netlist carries
-    that cell as it is simulated, and the others get absolute paths. The header goes just before
-    the .control section, after the deck's own .param lines, so that --at settings take effect."""
+    """A bench deck of the project on the corner's header and netlist, for a run of its own."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such bench deck")
-    given = {name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text(errors="replace"))}
-
-    def include(match):
-        included = (path.parent / match.group(1)).resolve()
-        if not included.is_file():
-            raise ModelError(f"{path}: included file {included} does not exist")
-        held = {name.lower() for name in SUBCKT.findall(included.read_text(errors="replace"))}
-        if held and held <= given:
-            return f"* {match.group(1)} comes from the sign-off netlist"
-        return f".include {included}"
-
-    title, _, body = INCLUDE.sub(include, path.read_text()).partition("\n")
-    control = CONTROL.search(body)
-    if not control:
-        raise ModelError(f"{path}: no .control section")
-    # The deck's own options follow the header's again, since ngspice keeps the last.
-    options = "".join(f"{line}\n" for line in OPTION.findall(body))
-    body = f"{body[:control.start()]}.include {header}\n{options}{body[control.start():]}"
-    return f"{title}\n.include {netlist}\n{body}"
+    try:
+        return command_deck.assemble(path.read_text(), path, path.parent, header, netlist)
+    except command_deck.DeckError as error:
+        raise ModelError(str(error)) from None
 
 
 def linearity_figure(path):

@@ -14,7 +14,7 @@ import re
 import subprocess
 import sys
 
-from measure import model_bench, model_decks, ngspice_log
+from measure import command_deck, model_bench, model_decks, ngspice_log
 from model import equations
 from model.equations import ModelError
 
@@ -25,10 +25,6 @@ ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 FIGURE = re.compile(r"^(opening_shift_mv|shift_mv) = (\S+)  \((.*)\)\s*$")
 SELECT = re.compile(r"^\.param rippled=1$", re.M)
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
-CONTROL = re.compile(r"^\.control\s*$", re.I | re.M)
-OPTION = re.compile(r"^\.options?\s.*$", re.I | re.M)
 SHIFTS = 4
 
 # Peak of the 20 mV square, and the supplies that the model couples
@@ -40,45 +36,17 @@ class RippleError(Exception):
     pass
 
 
-def subcircuits(text):
-    return {name.lower() for name in SUBCKT.findall(text)}
-
-
 def run_deck(deck_text, deck_folder, header, netlist, supply):
-    """The deck for one supply, on the sign-off's models and cells.
-
-    An include whose every subcircuit the sign-off's netlist holds is dropped, since the netlist
-    carries that cell as it is simulated (the drawn core extracted). Other includes get absolute
-    paths, since the run starts in a folder of its own. The header goes just before the .control
-    section, after every .param line of the deck and its includes."""
+    """The deck for one supply, on the sign-off's models and cells."""
     found = SELECT.findall(deck_text)
     if len(found) != 1:
         raise RippleError(f"{DECK}: no single '.param rippled=1' line to select the supply")
     text = SELECT.sub(f".param rippled={SUPPLIES[supply]}", deck_text)
 
-    given = subcircuits(pathlib.Path(netlist).read_text(errors="replace"))
-
-    def include(match):
-        path = (deck_folder / match.group(1)).resolve()
-        if not path.is_file():
-            raise RippleError(f"{DECK}: included file {path} does not exist")
-        held = subcircuits(path.read_text(errors="replace"))
-        if held and held <= given:
-            return f"* {match.group(1)} comes from the sign-off netlist"
-        return f".include {path}"
-
-    text = INCLUDE.sub(include, text)
-    title, _, body = text.partition("\n")
-
-    # ngspice keeps a parameter's last definition, so the header's --at lines must follow the
-    # deck's own and the record's .param lines to take effect.
-    control = CONTROL.search(body)
-    if not control:
-        raise RippleError(f"{DECK}: no .control line to place the header before")
-    # The deck's own options follow the header's again, since ngspice keeps the last.
-    options = "".join(f"{line}\n" for line in OPTION.findall(body))
-    body = f"{body[:control.start()]}.include {header}\n{options}{body[control.start():]}"
-    return f"{title}\n.include {netlist}\n{body}"
+    try:
+        return command_deck.assemble(text, DECK, deck_folder, header, netlist)
+    except command_deck.DeckError as error:
+        raise RippleError(str(error)) from None
 
 
 def figures(log_text, supply):
