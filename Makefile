@@ -25,8 +25,10 @@ build/netlist/%.spice: schematic/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# The drawn core's schematic view holds its leaves, so that LVS sees one file. xschem comments
-# out the top cell's .subckt lines, which are restored here, and each file's .end is dropped.
+# An xschem netlist with its top cell's .subckt lines restored and its .end dropped
+RESTORE := sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d'
+
+# The drawn core's schematic view holds its leaves, so that LVS sees one file.
 # The follower keeps its estimated wire loads for the benches that simulate it alone, and they
 # are dropped here, since the extracted layout holds the real ones.
 netlist: build/netlist/readout_core_full.spice
@@ -35,21 +37,17 @@ build/netlist/readout_core_full.spice: netlist/readout_core.spice build/netlist/
                                        build/netlist/precharge_follower.spice
 	@mkdir -p $(@D)
 	{ echo "* readout_core with its leaf cells, written by make from the files below"; \
-	  for file in $^; do echo "* $$file"; \
-	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
-	          -e '/^\.end$$/d' -e '/ cparasitic /d' $$file; done; } > $@
+	  for file in $^; do echo "* $$file"; $(RESTORE) -e '/ cparasitic /d' $$file; done; } > $@
 
 # The drawn core's benches feed it as the channel does, from the bias generator and through
 # level shifters. These are bench parts there, since the core's configuration lists only drawn
-# cells, so their schematics are included by the decks with the .subckt lines restored.
+# cells, so the decks include their schematics.
 netlist: build/netlist/core_bench_parts.spice
 
 build/netlist/core_bench_parts.spice: build/netlist/bias_generator.spice build/netlist/level_shifter.spice
 	@mkdir -p $(@D)
 	{ echo "* bench parts of the drawn core's benches, written by make from the files below"; \
-	  for file in $^; do echo "* $$file"; \
-	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
-	          -e '/^\.end$$/d' $$file; done; } > $@
+	  for file in $^; do echo "* $$file"; $(RESTORE) $$file; done; } > $@
 
 # ----------------------------------------------------------------------------
 # Layout of the readout core
