@@ -130,7 +130,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist rtl layout
-	@echo "signoff: every bench at every corner, about 12 minutes on 8 cores and 70 CPU minutes"
+	@echo "signoff: every bench at every corner, about 19 minutes on 8 cores and 110 to 120 CPU minutes"
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
@@ -151,7 +151,7 @@ replay-check: netlist rtl layout
 
 # Outside CI. It rewrites the datasheet's plots in doc/, and their tables in build/datasheet/.
 datasheet-plots: netlist rtl layout plot
-	@echo "datasheet-plots: noise (40 runs), timing (60 runs), settle and linearity at one corner each, about 9 CPU minutes and 7 minutes on 2 cores"
+	@echo "datasheet-plots: noise (40 runs), timing (60 runs), settle and linearity at one corner each, about 12 CPU minutes and 8 to 13 minutes on 2 cores"
 	$(PYTHON) -m scripts.plot_noise --jobs 2
 	$(PYTHON) -m scripts.plot_timing --jobs 2
 	$(PYTHON) -m scripts.plot_slot
@@ -159,7 +159,7 @@ datasheet-plots: netlist rtl layout plot
 
 # Outside CI. It rewrites doc/records.rst and its two plots.
 records: netlist rtl layout
-	@echo "records: the model's block decks at 20 mismatch samples, then 2,000-frame noise and linearity records, about 5 CPU minutes and 3 minutes on 2 cores"
+	@echo "records: the model's block decks at 20 mismatch samples, then 2,000-frame noise and linearity records, about 7 minutes on 2 cores"
 	$(PYTHON) -m scripts.records --jobs 2
 
 clean:
