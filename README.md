@@ -75,14 +75,15 @@ two rows are the drawn core alone (`signoff/core.toml`).
 | Held set's CDS change for a 1.67 V swing of either cap of the other set, followers in reset | at least -50, at most 50 | 6.0841 | ppm | fast_hot | 43.92 | layout |
 
 Both configurations ended in SIGNOFF PASS and the four planted faults were caught. The pending
-list holds the drawn integrator, which is not built yet, and two items that no row fails: the
-ripple phases between the bench's 10 ns grid, and the part of the linearity bench's
-nonlinearity that the model does not account for. The run took 1,108 s of wall time, with
+list holds the drawn integrator, which is not built yet, and three items that no row of CI
+fails: the ripple phases between the bench's 10 ns grid, the part of the linearity bench's
+nonlinearity that the model does not account for, and the integrator gain at the top of the
+range at the hot 3.0 V crossings. The run took 1,108 s of wall time, with
 `make datasheet-plots` sharing the machine, and 110.2 minutes of CPU for all that `make check`
 ran. The ngspice runs' analysis times, which are elapsed times, added up to 165.8 minutes.
 Outside CI, `make crossings` ran the block benches at the plan's crossings of the corners
-(`doc/crossings.rst`), on the design before the review repairs of the document "Readout
-channel design review", section 5.
+(`doc/crossings.rst`, commit 505d739), where the integrator gain missed 90 dB at 2.52 V at
+ss and ff, 85 C, 3.0 V.
 
 ## Use
 
