@@ -177,6 +177,11 @@ def cds_variance(frequency, density, interval):
     return float(np.sum(0.5 * (power[1:] + power[:-1]) * weight))
 
 
+# Gain reference of the noise figure and the readout term's capacitance (2kT / C)
+NOISE_REFERENCE_HZ = 1e3
+READOUT_F          = 15e-12
+
+
 def noise_figures(path, interval, reference_frequency, readout_capacitance, temperature):
     """Input noise in electrons from the output spectrum of the tracked sample node.
 
@@ -311,8 +316,8 @@ def main(arguments=None):
     noisy = commands.add_parser("noise")
     noisy.add_argument("path")
     noisy.add_argument("--interval", type=float, default=20e-6)
-    noisy.add_argument("--reference", type=float, default=1e3)
-    noisy.add_argument("--readout-capacitance", type=float, default=15e-12)
+    noisy.add_argument("--reference", type=float, default=NOISE_REFERENCE_HZ)
+    noisy.add_argument("--readout-capacitance", type=float, default=READOUT_F)
     noisy.add_argument("--temperature", type=float, default=27.0)
     noisy.add_argument("--totals", help="noise summary that must show the filter resistors")
     noisy.add_argument("--resistors", default="xfilter")

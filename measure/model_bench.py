@@ -13,7 +13,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from measure.figures import MeasureError, column, noise_figures, read_table
+from measure.figures import NOISE_REFERENCE_HZ, READOUT_F, MeasureError, column, noise_figures, read_table
 from measure import model_decks as decks
 from measure import command_deck, ngspice_log
 from model import equations, parameters as parameter_file
@@ -38,8 +38,6 @@ NOISE_INTERVAL  = 20e-6
 RIPPLE_PEAK     = 0.01
 NOISE_FIT_BAND  = (100.0, 3e6)
 LEVEL_TOLERANCE = 0.01
-NOISE_REFERENCE = 1e3
-READOUT_F       = 15e-12
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
@@ -326,8 +324,7 @@ def departure(output, charge, feedback):
     """Departure of a CDS output from Q / Cf, in percent of Q / Cf."""
     if charge <= 0 or feedback <= 0:
         raise ModelError("the departure from Q / Cf needs a positive charge and Cf")
-    ideal = charge / feedback
-    return 100 * (output - ideal) / ideal
+    return agreement(output, charge / feedback)
 
 
 # ----------------------------------------------------------------------------
@@ -396,7 +393,7 @@ def run(blocks_only=False, linearity=None):
         text = ngspice("noise_bench", bench_deck(ROOT / "bench" / "noise.sp", header, netlist), folder)
         cpu["noise_bench"] = cpu_seconds(text)
         try:
-            bench_noise = noise_figures(folder / "noise_bench" / "noise.txt", NOISE_INTERVAL, NOISE_REFERENCE,
+            bench_noise = noise_figures(folder / "noise_bench" / "noise.txt", NOISE_INTERVAL, NOISE_REFERENCE_HZ,
                                         READOUT_F, given["SIGNOFF_TEMP"])["noise_e"]
         except MeasureError as error:
             raise ModelError(f"noise bench: {error}") from None
