@@ -567,7 +567,7 @@ they matter. The last row is judged on the drawn core alone (``signoff/core.toml
      - typical
      - power
      - schematic, core extracted
-   * - CDS shift under 20 mV, 10 MHz square ripple on each supply
+   * - CDS shift under 20 mV, 10 MHz square ripple on each supply, at the ripple bench's four frames
      - -2 to 2
      - 1.0885
      - mV
@@ -665,9 +665,16 @@ OpenSTA's report on its gate-level run of the same frame, without a clock tree. 
 1,108 s of wall time, with ``make datasheet-plots`` sharing the machine, and 110.2 minutes of
 CPU for all that ``make check`` ran.
 
-The ripple row is met on every supply. VSS moved the CDS output by at most 1.09 mV (fast_hot),
-AVDD by at most 0.68 mV and DVDD by at most 0.23 mV in the same run. The model's CDS output was
-0.499472 V at typical against 0.498690 V from the transistors.
+The ripple figures are those of the ripple bench's four frames. In each of them the IRST rise
+and fall and the SBEF fall sit at one phase of the square (20, 30, 40 and 10 ns of its 100 ns
+period), the SAFT fall half a period later, and the frame is read in the next frame's slot. In
+these frames VSS moved the CDS output by at most 1.09 mV (fast_hot), AVDD by at most 0.68 mV and
+DVDD by at most 0.23 mV in the same run. Supply ripple is not synchronous with the clock, and the
+frame rules of sections 2.1 to 2.3 allow any placement of the frame against the square. Other
+placements move the output further: the delay scan of the design notes, section 7.2, which moved
+the square against the bench's frames on VSS at fast_hot, found 1.14 mV. The worst placement is
+therefore not known. The model's CDS output was 0.499472 V at typical against 0.498690 V from
+the transistors.
 
 The rows of the project's own, which hold the plan's block figures, the couplings between the
 sample sets and the model's parts against transistor figures, are given in the following table

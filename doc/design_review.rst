@@ -338,6 +338,11 @@ a broken circuit or a made input (design notes, sections 5 to 7).
        the sample's, so the bound is not shown, and the item stands on the pending list.
      - ``supply_ripple`` row, worst 1.046 mV on VSS at fast_hot, and a test that runs ngspice
        on a deck whose header sets a parameter (design notes, section 7.2).
+   * - R25a
+     - The documents gave the ripple figures for any frame placement against the square; they
+       hold at the bench's four frames only.
+     - The datasheet and README name the four frames; other placements stand on the pending list.
+     - Reading only.
    * - R26
      - The model left out the acquisition switches' injection, the main part of the linearity
        bench's nonlinearity.

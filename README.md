@@ -38,7 +38,10 @@ sequencer's rows come from command benches that no analog corner bears on (Icaru
 flow's own slow and fast corners), which signoff files under typical and labels "configured".
 The rows after the sequencer's are the project's own, which hold the plan's block figures, the
 couplings between the sample sets and the model's parts against transistor figures. The last
-two rows are the drawn core alone (`signoff/core.toml`).
+two rows are the drawn core alone (`signoff/core.toml`). In the ripple row, the words that name
+the ripple bench's four frames are not in the limits file's text and were added to the script's
+output, since the row's figures hold for those four placements of the frame against the square
+only (datasheet, section 5).
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist |
 |---|---|---|---|---|---|---|
@@ -47,7 +50,7 @@ two rows are the drawn core alone (`signoff/core.toml`).
 | Bus within 1 mV of its final value after a 1.5 V step | at most 250 | 194.94 | ns | slow_cold | 55.06 | schematic |
 | Input noise at 133 fF, slowest filter, 20 us CDS interval (.noise estimate with CDS weighting) | at most 700 | 599.98 | e rms | typical | 100 | schematic |
 | Power per channel, both supplies | at most 3.6 | 3.1224 | mW | typical | 0.4776 | schematic |
-| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn | at least -2, at most 2 | 1.0885 | mV | fast_hot | 0.9115 | schematic |
+| CDS output shift under a 20 mV, 10 MHz square ripple on each supply in turn, at the ripple bench's four frames | at least -2, at most 2 | 1.0885 | mV | fast_hot | 0.9115 | schematic |
 | Test-mode gain against 1.5 pF over Cf, every Cf setting, before calibration | at least -3, at most 3 | -0.79876 | % | slow_cold | 2.201 | schematic |
 | A-to-B pedestal difference over the fixed-seed mismatch run, before calibration | at least -3, at most 3 | -0.2252 | mV | typical sample 14 | 2.775 | schematic |
 | Whole channel, CDS output for 1 pC at 2 pF, both pipeline sets | at least 0.485, at most 0.515 | 0.49864 | V | typical | 0.01364 | schematic |
@@ -76,14 +79,15 @@ two rows are the drawn core alone (`signoff/core.toml`).
 
 Both configurations ended in SIGNOFF PASS and the four planted faults were caught. The pending
 list holds the drawn integrator, which is not built yet, and three items that no row of CI
-fails: the ripple phases between the bench's 10 ns grid, the part of the linearity bench's
-nonlinearity that the model does not account for, and the integrator gain at the top of the
-range at the hot 3.0 V crossings. The run took 1,108 s of wall time, with
-`make datasheet-plots` sharing the machine, and 110.2 minutes of CPU for all that `make check`
-ran. The ngspice runs' analysis times, which are elapsed times, added up to 165.8 minutes.
-Outside CI, `make crossings` ran the block benches at the plan's crossings of the corners
-(`doc/crossings.rst`, commit 505d739), where the integrator gain missed 90 dB at 2.52 V at
-ss and ff, 85 C, 3.0 V.
+fails: the placements of the reset release, samples and read against the ripple square other
+than the ripple bench's four frames, which are not judged, whether on the bench's 10 ns grid or
+between it; the part of the linearity bench's nonlinearity that the model does not account for;
+and the integrator gain at the top of the range at the hot 3.0 V crossings. The run took 1,108 s
+of wall time, with `make datasheet-plots` sharing the machine, and 110.2 minutes of CPU for all
+that `make check` ran. The ngspice runs' analysis times, which are elapsed times, added up to
+165.8 minutes. Outside CI, `make crossings` ran the block benches at the plan's crossings of the
+corners (`doc/crossings.rst`, commit 505d739), where the integrator gain missed 90 dB at 2.52 V
+at ss and ff, 85 C, 3.0 V.
 
 ## Use
 
